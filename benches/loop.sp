@@ -67,15 +67,15 @@ foreach case amp030 amp055 amp080 az
     let good = 0
   end
   foreach device $pmos_devices
-    let vds = abs(@n.xopen.xcds.xota.{$device}.nsg13_lv_pmos[vds])
-    let vdss = abs(@n.xopen.xcds.xota.{$device}.nsg13_lv_pmos[vdss])
+    let vds = abs(@n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_pmos[vds])
+    let vdss = abs(@n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_pmos[vdss])
     if vds le vdss
       let good = 0
     end
   end
   foreach device $nmos_devices
-    let vds = @n.xopen.xcds.xota.{$device}.nsg13_lv_nmos[vds]
-    let vdss = @n.xopen.xcds.xota.{$device}.nsg13_lv_nmos[vdss]
+    let vds = @n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_nmos[vds]
+    let vdss = @n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_nmos[vdss]
     if vds le vdss
       let good = 0
     end

@@ -17,7 +17,7 @@ lemcds noise: column-referred noise from .noise in autozero (charge sampled at x
 * v(x) from the operating point. Controlled sources are noiseless.
 Eq_x q_x 0 o_x 0 1.25
 Eq_col q_col q_x o_col 0 -1
-Eq_f q_sum q_col xopen.xcds.f 0 -0.5
+Eq_f q_sum q_col xopen.xcds.xcore.f 0 -0.5
 
 .control
 set num_threads=1
@@ -60,15 +60,15 @@ if abs(v(o_x) - $vcm_level) > 5m
   let good = 0
 end
 foreach device $pmos_devices
-  let vds = abs(@n.xopen.xcds.xota.{$device}.nsg13_lv_pmos[vds])
-  let vdss = abs(@n.xopen.xcds.xota.{$device}.nsg13_lv_pmos[vdss])
+  let vds = abs(@n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_pmos[vds])
+  let vdss = abs(@n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_pmos[vdss])
   if vds le vdss
     let good = 0
   end
 end
 foreach device $nmos_devices
-  let vds = @n.xopen.xcds.xota.{$device}.nsg13_lv_nmos[vds]
-  let vdss = @n.xopen.xcds.xota.{$device}.nsg13_lv_nmos[vdss]
+  let vds = @n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_nmos[vds]
+  let vdss = @n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_nmos[vdss]
   if vds le vdss
     let good = 0
   end
@@ -76,15 +76,15 @@ end
 set az_good = $&good
 
 * Cx: the input pair's gate capacitance, the drains of S_az and S_park, and the 3 fF route
-let cx = @n.xopen.xcds.xota.xm1a.nsg13_lv_pmos[cgg] + @n.xopen.xcds.xota.xm1b.nsg13_lv_pmos[cgg]
-let cx = cx + @n.xopen.xcds.xsaz.xpassn.nsg13_lv_nmos[cjd] + @n.xopen.xcds.xsaz.xpassp.nsg13_lv_pmos[cjd]
-let cx = cx + @n.xopen.xcds.xspark.xpassn.nsg13_lv_nmos[cjd] + @n.xopen.xcds.xspark.xpassp.nsg13_lv_pmos[cjd]
+let cx = @n.xopen.xcds.xcore.xota.xm1a.nsg13_lv_pmos[cgg] + @n.xopen.xcds.xcore.xota.xm1b.nsg13_lv_pmos[cgg]
+let cx = cx + @n.xopen.xcds.xcore.xsaz.xpassn.nsg13_lv_nmos[cjd] + @n.xopen.xcds.xcore.xsaz.xpassp.nsg13_lv_pmos[cjd]
+let cx = cx + @n.xopen.xcds.xcore.xspark.xpassn.nsg13_lv_nmos[cjd] + @n.xopen.xcds.xcore.xspark.xpassp.nsg13_lv_pmos[cjd]
 let cx = cx + 3e-15
 let weight = (1.2e-12 + 0.6e-12 + cx) / 1.2e-12
 let cx_ff = cx * 1e15
 * noise-equivalent load ratio: the sink and the mirror on the output side against one input side
-let load_gm = @n.xopen.xcds.xota.xm16.nsg13_lv_nmos[gm] + @n.xopen.xcds.xota.xm4a.nsg13_lv_nmos[gm] + @n.xopen.xcds.xota.xm4b.nsg13_lv_nmos[gm]
-let input_gm = @n.xopen.xcds.xota.xm2a.nsg13_lv_pmos[gm] + @n.xopen.xcds.xota.xm2b.nsg13_lv_pmos[gm]
+let load_gm = @n.xopen.xcds.xcore.xota.xm16.nsg13_lv_nmos[gm] + @n.xopen.xcds.xcore.xota.xm4a.nsg13_lv_nmos[gm] + @n.xopen.xcds.xcore.xota.xm4b.nsg13_lv_nmos[gm]
+let input_gm = @n.xopen.xcds.xcore.xota.xm2a.nsg13_lv_pmos[gm] + @n.xopen.xcds.xcore.xota.xm2b.nsg13_lv_pmos[gm]
 let load_ratio = load_gm / input_gm
 set weight = $&weight
 alter @Eq_x[gain] = $weight
@@ -109,15 +109,15 @@ if abs(v(o_x) - $vcm_level) > 5m
   let good = 0
 end
 foreach device $pmos_devices
-  let vds = abs(@n.xopen.xcds.xota.{$device}.nsg13_lv_pmos[vds])
-  let vdss = abs(@n.xopen.xcds.xota.{$device}.nsg13_lv_pmos[vdss])
+  let vds = abs(@n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_pmos[vds])
+  let vdss = abs(@n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_pmos[vdss])
   if vds le vdss
     let good = 0
   end
 end
 foreach device $nmos_devices
-  let vds = @n.xopen.xcds.xota.{$device}.nsg13_lv_nmos[vds]
-  let vdss = @n.xopen.xcds.xota.{$device}.nsg13_lv_nmos[vdss]
+  let vds = @n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_nmos[vds]
+  let vdss = @n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_nmos[vdss]
   if vds le vdss
     let good = 0
   end

@@ -59,13 +59,4 @@ XCC nz out cap_cmim w=31.6u l=31.6u
 XM20 n1 pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 XM21 n2 pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 XM22 nb pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-
-* WIRE LOADS
-XW1 n1 vss cparasitic c=6f
-XW2 n2 vss cparasitic c=4f
-XW3 tail vss cparasitic c=5f
-XW4 out vss cparasitic c=6f
-XW5 f1 vss cparasitic c=4f
-XW6 f2 vss cparasitic c=4f
-XW7 nb vss cparasitic c=3f
 .ends

@@ -12,8 +12,4 @@ XM10 ns ns vss vss sg13_lv_nmos w=1.05u l=2u ng=1
 
 * POWER-DOWN CLAMP
 XM20 vg12 pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-
-* WIRE LOADS
-* route from the stack to M12
-XW1 vg12 vss cparasitic c=5f
 .ends
