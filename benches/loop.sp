@@ -18,11 +18,6 @@ let sig_level = v(vpix) - 1.25
 set supply = $&supply
 set rst_level = $&rst_level
 set sig_level = $&sig_level
-set vcm_level = 0.30
-
-* OTA devices that must be saturated
-set pmos_devices = ( xm1a xm1b xm2a xm2b xm5 xm7 xm13 xm14 xm18 )
-set nmos_devices = ( xm3a xm3b xm4a xm4b xm6 xm15 xm16 xm17 )
 
 foreach case amp030 amp055 amp080 az
   * PHASE LEVELS
@@ -32,7 +27,6 @@ foreach case amp030 amp055 amp080 az
     alter Vo_az_early dc = $supply
     alter Vo_az dc = $supply
     alter Vo_diode dc = $sig_level
-    set target = 0.30
     set servo = 0
   else
     alter Vo_amp dc = $supply
@@ -42,51 +36,22 @@ foreach case amp030 amp055 amp080 az
   end
   strcmp match $case amp030
   if $match = 0
-    set target = 0.30
     set servo = 0
   end
   strcmp match $case amp055
   if $match = 0
-    set target = 0.55
     set servo = 0.25
   end
   strcmp match $case amp080
   if $match = 0
-    set target = 0.80
     set servo = 0.50
   end
   alter Vservo dc = $servo
 
   * OPERATING POINT
+  * measure.py guards it from the core's labelled nets
   op
-  let good = 1
-  if abs(v(o_out) - $target) > 5m
-    let good = 0
-  end
-  if abs(v(o_x) - $vcm_level) > 5m
-    let good = 0
-  end
-  foreach device $pmos_devices
-    let vds = abs(@n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_pmos[vds])
-    let vdss = abs(@n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_pmos[vdss])
-    if vds le vdss
-      let good = 0
-    end
-  end
-  foreach device $nmos_devices
-    let vds = @n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_nmos[vds]
-    let vdss = @n.xopen.xcds.xcore.xota.{$device}.nsg13_lv_nmos[vdss]
-    if vds le vdss
-      let good = 0
-    end
-  end
-  let out_level = v(o_out)
-  let x_level = v(o_x)
-  echo "operating point $case: out $&out_level V, x $&x_level V, checks $&good"
-  if good = 0
-    echo "operating point $case failed its checks, no loop figure"
-    continue
-  end
+  print v(o_out) v(o_x) v(xopen.xcds.xcore.xota.tail) v(xopen.xcds.xcore.xota.f1) v(xopen.xcds.xcore.xota.f2) v(xopen.xcds.xcore.xota.n1) v(xopen.xcds.xcore.xota.n2) v(xopen.xcds.xcore.vg12) > op_{$case}.txt
 
   * VOLTAGE INJECTION
   alter @Vprobe[acmag] = 1

@@ -106,6 +106,105 @@ def settled_after(time, wave, reference, band, start, stop=None):
     return float(exit_time - start)
 
 
+# OPERATING POINTS
+
+VCM = 0.30               # V, OTA input level
+LEVEL_WINDOW = 5e-3      # V, out and x against their targets
+
+# Smallest V_DS of each OTA device, read from nets that are labelled in the drawn core, so that the
+# guard works on its extraction too. Each bound is the largest V_DSsat that the kit's model gives
+# for that device over the four corners at the loop bench's operating points (schematic), rounded
+# up. M9, which has no probe, is the same PMOS unit as M5 and M7.
+SATURATION = (
+    ("M1", lambda v, vdd: v["tail"] - v["f2"], 0.18),
+    ("M2", lambda v, vdd: v["tail"] - v["f1"], 0.18),
+    ("M13", lambda v, vdd: v["f2"] - v["n2"], 0.18),
+    ("M14", lambda v, vdd: v["f1"] - v["n1"], 0.18),
+    ("M15", lambda v, vdd: v["f2"], 0.38),
+    ("M16", lambda v, vdd: v["f1"], 0.38),
+    ("M3", lambda v, vdd: v["n2"], 0.18),
+    ("M4", lambda v, vdd: v["n1"], 0.18),
+    ("M5", lambda v, vdd: vdd - v["tail"], 0.20),
+    ("M6", lambda v, vdd: v["out"], 0.18),
+    ("M7", lambda v, vdd: vdd - v["out"], 0.20),
+    ("M9", lambda v, vdd: vdd - v["vg12"], 0.20),
+)
+LEVEL_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def read_levels(path):
+    """Values printed by ngspice as 'name = value' lines (print v(...) > file, or echo). A node is
+    keyed by its last hierarchical name without the open column's o_ prefix, so
+    v(xopen.xcds.xcore.xota.tail) gives tail and v(o_out) gives out."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: no such file")
+    levels = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = LEVEL_LINE.match(line)
+        if not match:
+            raise ValueError(f"{path}: unparsed line {line!r}")
+        name = match.group(1).lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        name = name.split(".")[-1]
+        if name.startswith("o_"):
+            name = name[2:]
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{path}: unparsed value in {line!r}") from None
+        if not np.isfinite(value):
+            raise ValueError(f"{path}: non-finite value in {line!r}")
+        if name in levels:
+            raise ValueError(f"{path}: {name} printed twice")
+        levels[name] = value
+    if not levels:
+        raise ValueError(f"{path}: empty")
+    return levels
+
+
+def ota_guard(levels, vdd, out_target, x_target=VCM):
+    """The OTA's operating point from its labelled nets: out and x on their targets, and every
+    device of the signal path saturated."""
+    missing = [name for name in ("out", "x", "tail", "f1", "f2", "n1", "n2", "vg12") if name not in levels]
+    if missing:
+        raise ValueError(f"operating point lacks {missing}")
+    if abs(levels["out"] - out_target) > LEVEL_WINDOW:
+        raise Guard(f"out at {levels['out']:.4f} V, not {out_target:.2f} V")
+    if abs(levels["x"] - x_target) > LEVEL_WINDOW:
+        raise Guard(f"x at {levels['x']:.4f} V, not {x_target:.2f} V")
+    for device, drain_source, least in SATURATION:
+        if drain_source(levels, vdd) < least:
+            raise Guard(f"{device} out of saturation, V_DS {drain_source(levels, vdd):.3f} V under {least} V")
+
+
+def device_guard(path):
+    """Device lines 'name vds vdss' printed by a schematic deck: every device saturated."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: no such file")
+    devices = 0
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            name, vds, vdss = words[0], float(words[1]), float(words[2])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}: unparsed line {line!r}") from None
+        if len(words) != 3:
+            raise ValueError(f"{path}: unparsed line {line!r}")
+        if not abs(vds) > abs(vdss):
+            raise Guard(f"{name} out of saturation, V_DS {vds:.3f} V against V_DSsat {vdss:.3f} V")
+        devices += 1
+    if devices == 0:
+        raise ValueError(f"{path}: no devices")
+    return devices
+
+
 # BENCH FIGURES
 
 def readout(table, half_vdd):
@@ -172,13 +271,16 @@ def gain(tables, half_vdd):
 
 
 def wake(asleep, awake, half_vdd, bias_design):
-    """Time from pd release until out stays within the band of the awake readout, and the
-    bias current's start-up time."""
+    """Wake figures of a readout from power-down: settle_us, from pd release until out stays within
+    the band of its own final value; match_us, from pd release until out stays within the band of
+    the same readout taken with the column awake; and the bias current's start-up time."""
     levels = readout(asleep, half_vdd)
     check_readout(levels, STEP_TARGET)
     time = asleep["time"]
+    settle_time = settled_after(time, asleep["out"], levels["out_final"], SETTLE_BAND, levels["t_release"],
+                                levels["t_final"])
     reference = np.interp(time, awake["time"], awake["out"])
-    settle_time = settled_after(time, asleep["out"], reference, SETTLE_BAND, levels["t_release"])
+    match_time = settled_after(time, asleep["out"], reference, SETTLE_BAND, levels["t_release"])
     # Start-up must bring the current within 1% of its final value before amp, and is judged up
     # to there. The readout's own steps then kick vbp through the mirrors' gate-drain
     # capacitance, which is reported apart.
@@ -190,7 +292,7 @@ def wake(asleep, awake, half_vdd, bias_design):
     bias_time = settled_after(time, current, final, 0.01 * abs(final), levels["t_release"], t_quiet)
     in_readout = time >= t_quiet
     kick = float(np.max(np.abs(current[in_readout] - final)) / abs(final))
-    return {"settle_us": settle_time * 1e6, "bias_us": bias_time * 1e6,
+    return {"settle_us": settle_time * 1e6, "match_us": match_time * 1e6, "bias_us": bias_time * 1e6,
             "ibias_ua": abs(final) * 1e6, "bias_kick_pct": kick * 100}
 
 
@@ -329,14 +431,19 @@ def bandwidth(frequency, response):
     return float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
 
 
-def loop(folder):
+LOOP_TARGETS = {"amp030": 0.30, "amp055": 0.55, "amp080": 0.80, "az": VCM}
+
+
+def loop(folder, vdd, devices=False):
+    """Phase margin of every case and the closed-loop bandwidth, each case's operating point
+    guarded from its labelled nets, and from its devices too where the deck printed them."""
     figures = {}
     margins = []
     for case in LOOP_CASES:
-        path = Path(folder) / f"loop_{case}.dat"
-        if not path.exists():
-            raise Guard(f"no loop data for {case}: its operating point failed the checks")
-        table = read_table(path, LOOP_COLUMNS)
+        ota_guard(read_levels(Path(folder) / f"op_{case}.txt"), vdd, LOOP_TARGETS[case])
+        if devices:
+            device_guard(Path(folder) / f"devices_{case}.txt")
+        table = read_table(Path(folder) / f"loop_{case}.dat", LOOP_COLUMNS)
         margin, unity = phase_margin(table["frequency"], tian_loop_gain(table))
         figures[f"pm_{case}_deg"] = margin
         figures[f"ugf_{case}_mhz"] = unity / 1e6
@@ -348,14 +455,39 @@ def loop(folder):
     return figures
 
 
+OTA_LEVELS = ("030", "080")
+OTA_COLUMNS = ["frequency", "out_re", "out_im", "inn_re", "inn_im"]
+
+
+def ota_gain(folder):
+    """Open-loop DC gain of the OTA alone at out = 0.30 and 0.80 V, from the lowest frequency of
+    each AC run, with every device saturated and out on its level. The lower gain is judged."""
+    figures = {}
+    for level in OTA_LEVELS:
+        target = int(level) / 100
+        levels = read_levels(Path(folder) / f"ota_op_{level}.txt")
+        if abs(levels["out"] - target) > LEVEL_WINDOW:
+            raise Guard(f"out at {levels['out']:.4f} V, not {target:.2f} V")
+        device_guard(Path(folder) / f"ota_devices_{level}.txt")
+        table = read_table(Path(folder) / f"ota_{level}.dat", OTA_COLUMNS)
+        out = complex(table["out_re"][0], table["out_im"][0])
+        inn = complex(table["inn_re"][0], table["inn_im"][0])
+        if abs(inn) == 0:
+            raise ValueError("no signal at the OTA input")
+        figures[f"gain_{'low' if level == '030' else 'high'}_db"] = float(20 * np.log10(abs(out / inn)))
+    figures["gain_db"] = min(figures.values())
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["settle", "gain", "wake", "column", "power", "loop",
-                                          "offset", "linearity"])
+                                          "offset", "linearity", "ota"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--vpix", type=float, default=os.environ.get("SIGNOFF_VPIX"))
     parser.add_argument("--bias-design", type=float, default=1e-6)
+    parser.add_argument("--devices", action="store_true", help="also guard the devices that a schematic deck printed")
     args = parser.parse_args(argv)
     if args.vdd is None:
         parser.error("no core supply: give --vdd or set SIGNOFF_VDD")
@@ -363,7 +495,9 @@ def main(argv=None):
     columns = ["time", "pd", "az_early", "amp", "col", "out"]
     try:
         if args.bench == "loop":
-            figures = loop(folder)
+            figures = loop(folder, args.vdd, args.devices)
+        elif args.bench == "ota":
+            figures = ota_gain(folder)
         elif args.bench == "offset":
             figures = offset(read_table(folder / "offset.dat", columns), args.vdd / 2)
         elif args.bench == "linearity":

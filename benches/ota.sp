@@ -37,51 +37,35 @@ Vdrive drive 0 dc 0 ac 1
 
 .control
 set num_threads=1
-let gains = vector(2) * 0
-let good = vector(2) * 0
-let index = 0
-foreach level 0.30 0.80
-  alterparam target=$level
+set wr_singlescale
+set wr_vecnames
+foreach level 030 080
+  let target = $level / 100
+  alterparam target = $&target
   reset
   op
 
-* SATURATION CHECK
-  let saturated = 1
+  * OPERATING POINT
+  * measure.py checks out and every device of the signal path
+  print v(out) > ota_op_{$level}.txt
   foreach device xm1a xm1b xm2a xm2b xm5 xm7 xm13 xm14 xm18
     let vds = abs(@n.xota.{$device}.nsg13_lv_pmos[vds])
     let vdss = abs(@n.xota.{$device}.nsg13_lv_pmos[vdss])
-    if vds le vdss
-      let saturated = 0
-    end
+    echo "$device $&vds $&vdss" >> ota_devices_{$level}.txt
   end
   foreach device xm3a xm3b xm4a xm4b xm6 xm15 xm16 xm17
     let vds = @n.xota.{$device}.nsg13_lv_nmos[vds]
     let vdss = @n.xota.{$device}.nsg13_lv_nmos[vdss]
-    if vds le vdss
-      let saturated = 0
-    end
+    echo "$device $&vds $&vdss" >> ota_devices_{$level}.txt
   end
-  let settled = abs(v(out) - $level) lt 5m
-  let good[index] = saturated & settled
 
-* OPEN-LOOP GAIN
+  * OPEN-LOOP GAIN
   ac dec 10 1 100
-  let gains[index] = db(v(out)[0] / v(inn)[0])
-  let index = index + 1
-end
-
-* REPORT
-let low = gains[0]
-let high = gains[1]
-if good[0]
-  echo "gain_low_db = $&low"
-end
-if good[1]
-  echo "gain_high_db = $&high"
-end
-if good[0] & good[1]
-  let worst = vecmin(gains)
-  echo "gain_db = $&worst"
+  let out_re = real(v(out))
+  let out_im = imag(v(out))
+  let inn_re = real(v(inn))
+  let inn_im = imag(v(inn))
+  wrdata ota_{$level}.dat out_re out_im inn_re inn_im
 end
 .endc
 .end

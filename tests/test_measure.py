@@ -154,8 +154,31 @@ def wake_tables(bias_final=1e-6, tau_bias=50e-9, delay=0.2e-6):
 def test_wake_known_times():
     asleep, awake = wake_tables()
     figures = measure.wake(asleep, awake, VDD / 2, 1e-6)
-    assert figures["settle_us"] == pytest.approx(0.3 * math.log(4), rel=0.01)
+    assert figures["match_us"] == pytest.approx(0.3 * math.log(4), rel=0.01)
     assert figures["bias_us"] == pytest.approx(0.2 + 0.05 * math.log(100), rel=0.01)
+
+
+def test_wake_settle_later_than_match():
+    # both readouts settle slowly after amp, so they agree long before out is settled
+    awake = readout_waves(tau=0.2e-6)
+    asleep, _ = wake_tables()
+    asleep["out"] = awake["out"] + np.where(awake["time"] > 2.5e-6,
+                                            2e-3 * np.exp(-(awake["time"] - 2.5e-6) / 0.3e-6), 0.0)
+    figures = measure.wake(asleep, awake, VDD / 2, 1e-6)
+    assert figures["settle_us"] == pytest.approx(0.9 + 0.2 * math.log(0.5 / 0.5e-3), rel=0.01)
+    assert figures["match_us"] == pytest.approx(0.3 * math.log(4), rel=0.01)
+
+
+def test_wake_match_later_than_settle():
+    # an ideal step at amp, and a slow 1 mV difference from power-down that outlasts it
+    awake = readout_waves(check_error=0.0)
+    asleep, _ = wake_tables()
+    time = awake["time"]
+    asleep["out"] = awake["out"] + np.where(time > 2.5e-6, 1e-3 * np.exp(-(time - 2.5e-6) / 3e-6), 0.0)
+    figures = measure.wake(asleep, awake, VDD / 2, 1e-6)
+    final_lag = 1e-3 * math.exp(-5.9 / 3)
+    assert figures["settle_us"] == pytest.approx(-3 * math.log((0.5e-3 + final_lag) / 1e-3), rel=0.01)
+    assert figures["match_us"] == pytest.approx(3 * math.log(2), rel=0.01)
 
 
 def test_wake_kick_in_readout_is_reported_apart():
@@ -400,9 +423,9 @@ def test_bandwidth_one_pole():
     assert measure.bandwidth(frequency, 2.0 / (1 + 1j * frequency / 3e6)) == pytest.approx(3e6, rel=0.01)
 
 
-def test_loop_missing_case_prints_nothing(tmp_path):
-    with pytest.raises(measure.Guard):
-        measure.loop(tmp_path)
+def test_loop_missing_case_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure.loop(tmp_path, VDD)
 
 
 def test_read_table_plot_prefix(tmp_path):
@@ -434,3 +457,166 @@ def test_linearity_known_bow():
     # a straight line, whatever its gain, has no deviation
     straight = [readout_waves(step=step, out_final=measure.VREF - 1.99 * step) for step in steps]
     assert measure.linearity(straight, VDD / 2)["inl_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+# OPERATING POINTS
+
+GOOD_LEVELS = {"out": 0.30, "x": 0.30, "tail": 0.82, "f1": 0.57, "f2": 0.57, "n1": 0.33, "n2": 0.33,
+               "vg12": 0.76}
+
+
+def write_levels(path, levels, prefix="xopen.xcds.xcore.xota."):
+    lines = []
+    for name, value in levels.items():
+        node = f"o_{name}" if name in ("out", "x") else prefix + name
+        lines.append(f"v({node}) = {value:.10e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_levels_names(tmp_path):
+    path = tmp_path / "op.txt"
+    write_levels(path, GOOD_LEVELS)
+    levels = measure.read_levels(path)
+    assert levels == pytest.approx(GOOD_LEVELS)
+
+
+def test_read_levels_missing_garbled_and_doubled(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure.read_levels(tmp_path / "none.txt")
+    for text in ("v(o_out) = 3.0e-01\nv(o_x) 3.0e-01\n", "v(o_out) = high\n", "",
+                 "v(o_out) = 0.3\nv(xopen.out) = 0.3\n", "v(o_out) = nan\n"):
+        path = tmp_path / "bad.txt"
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            measure.read_levels(path)
+
+
+def test_ota_guard_passes_a_good_point():
+    measure.ota_guard(GOOD_LEVELS, 1.2, 0.30)
+
+
+def test_ota_guard_catches_each_fault():
+    faults = [
+        ("out", 0.31, 0.30),          # out 10 mV off its target
+        ("x", 0.29, 0.30),            # x 10 mV off
+        ("f1", 0.70, 0.30),           # M2 at V_DS 0.12 V
+        ("n2", 0.45, 0.30),           # M13 at V_DS 0.12 V
+        ("f2", 0.35, 0.30),           # M15 at V_DS 0.35 V
+        ("tail", 1.05, 0.30),         # M5 at V_DS 0.15 V
+        ("vg12", 1.05, 0.30),         # M9 at V_DS 0.15 V
+    ]
+    for name, value, target in faults:
+        levels = dict(GOOD_LEVELS, **{name: value})
+        with pytest.raises(measure.Guard):
+            measure.ota_guard(levels, 1.2, target)
+    # out at 0.80 V is right for its own target and wrong for another
+    high = dict(GOOD_LEVELS, out=0.80)
+    measure.ota_guard(high, 1.2, 0.80)
+    with pytest.raises(measure.Guard):
+        measure.ota_guard(high, 1.2, 0.55)
+    # M7 needs vdd - out: at out 1.05 V of 1.2 V it is out of saturation
+    with pytest.raises(measure.Guard):
+        measure.ota_guard(dict(GOOD_LEVELS, out=1.05), 1.2, 1.05)
+
+
+def test_ota_guard_missing_net_fails():
+    levels = dict(GOOD_LEVELS)
+    del levels["n1"]
+    with pytest.raises(ValueError):
+        measure.ota_guard(levels, 1.2, 0.30)
+
+
+def test_device_guard(tmp_path):
+    path = tmp_path / "devices.txt"
+    path.write_text("xm1a 0.26 0.17\nxm6 0.30 0.17\n")
+    assert measure.device_guard(path) == 2
+    path.write_text("xm1a 0.26 0.17\nxm6 0.15 0.17\n")
+    with pytest.raises(measure.Guard):
+        measure.device_guard(path)
+    # a negative PMOS V_DS is judged by its magnitude
+    path.write_text("xm7 -0.30 -0.20\n")
+    assert measure.device_guard(path) == 1
+    for text in ("", "xm1a 0.26\n", "xm1a 0.26 low\n"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            measure.device_guard(path)
+    with pytest.raises(FileNotFoundError):
+        measure.device_guard(tmp_path / "none.txt")
+
+
+def write_loop_case(folder, case, out_level, frequency, dc_gain=1000.0, second=20e6):
+    table, _ = tian_table(frequency, forward=dc_gain, pole=second / 200)
+    names = measure.LOOP_COLUMNS
+    lines = [" ".join(names)] + [" ".join(f"{table[name][i]:.9e}" for name in names)
+                                 for i in range(len(frequency))]
+    (folder / f"loop_{case}.dat").write_text("\n".join(lines) + "\n")
+    write_levels(folder / f"op_{case}.txt", dict(GOOD_LEVELS, out=out_level))
+
+
+def write_closed_loop(folder, frequency, corner=5e6):
+    response = 2.0 / (1 + 1j * frequency / corner)
+    lines = ["frequency col_re col_im out_re out_im"] + [
+        f"{f:.9e} 1 0 {r.real:.9e} {r.imag:.9e}" for f, r in zip(frequency, response)]
+    (folder / "closed_loop.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_loop_guards_each_case(tmp_path):
+    frequency = np.logspace(3, 9, 241)
+    for case, level in (("amp030", 0.30), ("amp055", 0.55), ("amp080", 0.80), ("az", 0.30)):
+        write_loop_case(tmp_path, case, level, frequency)
+    write_closed_loop(tmp_path, frequency)
+    figures = measure.loop(tmp_path, 1.2)
+    assert figures["bw_mhz"] == pytest.approx(5.0, rel=0.01)
+    assert figures["pm_deg"] == min(figures[f"pm_{case}_deg"] for case in measure.LOOP_CASES)
+    # the 0.55 V case sitting at 0.30 V means a collapsed loop
+    write_levels(tmp_path / "op_amp055.txt", GOOD_LEVELS)
+    with pytest.raises(measure.Guard):
+        measure.loop(tmp_path, 1.2)
+
+
+def test_loop_device_guard_on_request(tmp_path):
+    frequency = np.logspace(3, 9, 241)
+    for case, level in (("amp030", 0.30), ("amp055", 0.55), ("amp080", 0.80), ("az", 0.30)):
+        write_loop_case(tmp_path, case, level, frequency)
+        (tmp_path / f"devices_{case}.txt").write_text("xm1a 0.26 0.17\n")
+    write_closed_loop(tmp_path, frequency)
+    measure.loop(tmp_path, 1.2, devices=True)
+    (tmp_path / "devices_az.txt").write_text("xm1a 0.10 0.17\n")
+    measure.loop(tmp_path, 1.2)
+    with pytest.raises(measure.Guard):
+        measure.loop(tmp_path, 1.2, devices=True)
+
+
+# OTA GAIN
+
+def write_ota_level(folder, level, gain, out_level=None):
+    target = int(level) / 100
+    frequency = np.logspace(0, 2, 21)
+    lines = ["frequency out_re out_im inn_re inn_im"] + [f"{f:.6e} {-gain:.9e} 0 1 0" for f in frequency]
+    (folder / f"ota_{level}.dat").write_text("\n".join(lines) + "\n")
+    (folder / f"ota_op_{level}.txt").write_text(f"v(out) = {target if out_level is None else out_level}\n")
+    (folder / f"ota_devices_{level}.txt").write_text("xm1a 0.26 0.17\nxm6 0.30 0.17\n")
+
+
+def test_ota_gain_known_and_worst_both_orders(tmp_path):
+    for low, high in ((3162.3, 10000.0), (10000.0, 3162.3)):
+        write_ota_level(tmp_path, "030", low)
+        write_ota_level(tmp_path, "080", high)
+        figures = measure.ota_gain(tmp_path)
+        assert figures["gain_db"] == pytest.approx(70.0, abs=0.01)
+        assert figures["gain_low_db"] == pytest.approx(20 * math.log10(low), abs=0.01)
+
+
+def test_ota_gain_guards(tmp_path):
+    write_ota_level(tmp_path, "030", 5000.0)
+    write_ota_level(tmp_path, "080", 5000.0, out_level=0.03)
+    with pytest.raises(measure.Guard):
+        measure.ota_gain(tmp_path)
+    write_ota_level(tmp_path, "080", 5000.0)
+    (tmp_path / "ota_devices_080.txt").write_text("xm7 0.10 0.20\n")
+    with pytest.raises(measure.Guard):
+        measure.ota_gain(tmp_path)
+    write_ota_level(tmp_path, "080", 5000.0)
+    (tmp_path / "ota_080.dat").unlink()
+    with pytest.raises(FileNotFoundError):
+        measure.ota_gain(tmp_path)
