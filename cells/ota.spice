@@ -30,7 +30,7 @@ XM17 nb nb vss vss sg13_lv_nmos w=0.852u l=4u ng=4
 XM18 nb vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=4
 
 * MIRROR
-* gm/ID 15 at 0.5 uA, L 2 um (fT 200 MHz). The gate node then sits near V_GS6, which leaves room
+* gm/ID 15 at 0.5 uA, L 2 um (fT 180 MHz). The gate node then sits near V_GS6, which leaves room
 * for XM13.
 XM3A n2 n2 vss vss sg13_lv_nmos w=0.52u l=2u ng=1
 XM3B n2 n2 vss vss sg13_lv_nmos w=0.52u l=2u ng=1

@@ -23,19 +23,21 @@ LENGTHS = {"LV": ["0.13u", "0.26u", "0.5u", "1u", "2u", "4u"],
            "HV": ["0.45u", "1u", "2u", "4u"]}
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", 0)}
 WIDTH = 10e-6
-COLUMNS = ["vgs", "id", "gm", "gds", "cgg", "gtri"]
+COLUMNS = ["vgs", "id", "gm", "gds", "cgg", "cgsol", "cgdol", "gtri"]
 
 # one sweep a length; ngspice cannot build a file name from a loop variable
 SWEEP = """alterparam lch = {length}
 reset
-save all @n.xsat.n@DEV@[gm] @n.xsat.n@DEV@[gds] @n.xsat.n@DEV@[cgg]
+save all @n.xsat.n@DEV@[gm] @n.xsat.n@DEV@[gds] @n.xsat.n@DEV@[cgg] @n.xsat.n@DEV@[cgsol] @n.xsat.n@DEV@[cgdol]
 dc Vg 0 @VMAX@ @VSTEP@
 let id = abs(i(Vdsat))
 let gm = @n.xsat.n@DEV@[gm]
 let gds = @n.xsat.n@DEV@[gds]
 let cgg = @n.xsat.n@DEV@[cgg]
+let cgsol = @n.xsat.n@DEV@[cgsol]
+let cgdol = @n.xsat.n@DEV@[cgdol]
 let gtri = abs(i(Vdtri))/1e-3
-wrdata {out}_L{length}.dat id gm gds cgg gtri
+wrdata {out}_L{length}.dat id gm gds cgg cgsol cgdol gtri
 """
 
 
@@ -81,7 +83,8 @@ def derive(sweep, width=WIDTH):
         "vgs": vgs,
         "gm_id": gm_id,
         "id_w": current / width,
-        "ft": sweep["gm"] / (2 * math.pi * np.maximum(sweep["cgg"], 1e-30)),
+        # PSP's cgg leaves out the gate overlaps, which dominate at short L
+        "ft": sweep["gm"] / (2 * math.pi * np.maximum(sweep["cgg"] + sweep["cgsol"] + sweep["cgdol"], 1e-30)),
         "gain": sweep["gm"] / np.maximum(sweep["gds"], 1e-30),
         "gtri_w": sweep["gtri"] / width,
     }

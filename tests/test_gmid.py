@@ -20,9 +20,12 @@ def write_sweep(path, slope_factor=1.3, rows=50):
     gm = current / (slope_factor * THERMAL)
     gds = gm / 40
     cgg = np.full(rows, 1e-14)
+    cgsol = np.full(rows, 0.6e-14)
+    cgdol = np.full(rows, 0.4e-14)
     gtri = 2 * current / 0.1
-    lines = ["v-sweep id gm gds cgg gtri"]
-    lines += [" ".join(f"{value:.7e}" for value in row) for row in zip(vgs, current, gm, gds, cgg, gtri)]
+    lines = ["v-sweep id gm gds cgg cgsol cgdol gtri"]
+    lines += [" ".join(f"{value:.7e}" for value in row)
+              for row in zip(vgs, current, gm, gds, cgg, cgsol, cgdol, gtri)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -32,14 +35,15 @@ def test_derive_weak_inversion(tmp_path):
     table = sweep.derive(sweep.read_sweep(raw))
     assert np.allclose(table["gm_id"], 1 / (1.3 * THERMAL), rtol=1e-5)
     assert np.allclose(table["gain"], 40, rtol=1e-5)
-    assert table["ft"][0] == pytest.approx(table["gm_id"][0] * 1e-9 / (2 * math.pi * 1e-14), rel=1e-5)
+    # fT counts the overlaps: 10 fF of cgg plus 6 and 4 fF of overlap is 20 fF in all
+    assert table["ft"][0] == pytest.approx(table["gm_id"][0] * 1e-9 / (2 * math.pi * 2e-14), rel=1e-5)
     # per-width figures divide by the 10 um sweep width, in A/m and S/m
     assert table["id_w"][0] == pytest.approx(1e-9 / 10e-6, rel=1e-5)
 
 
 def test_read_sweep_rejects_garbled(tmp_path):
     raw = tmp_path / "bad.dat"
-    raw.write_text("v-sweep id gm gds cgg gtri\n0 1 2 3 4\n")
+    raw.write_text("v-sweep id gm gds cgg cgsol cgdol gtri\n0 1 2 3 4 5 6\n")
     with pytest.raises(ValueError):
         sweep.read_sweep(raw)
     missing = tmp_path / "missing.dat"
