@@ -91,8 +91,9 @@ Planted start-up fault
 - The fault cuts the start-up's pull-down from vbp. The beta multiplier still starts from leakage,
   because its loop gain at zero current is the density ratio of 8. The wake bench catches it at
   tt, ss_cold and ss_hot (no figure, the absolute windows fail). At ff_hot leakage starts the loop
-  in 0.49 us, against 0.32 us with the start-up, so that corner does not see it. The design is
-  not changed to make the fault visible there.
+  in 0.49 us, against 0.32 us with the start-up, so that corner does not see it. The slip does no
+  harm there, since the bias still meets its row. The design is not changed to make the fault
+  visible at ff_hot, and the fault is judged as caught at the three corners that see it.
 
 Noise over the specification
 ----------------------------
@@ -102,7 +103,9 @@ Noise over the specification
 - Cause: the column line itself carried about 214 uV rms in autozero (``noise`` deck with the
   output on col, tt). The column sink mirrored the bias current 1:5, so the reference's noise
   current reached the column 25 times in power, about ten times the sink's own. The OTA adds
-  about 155 uV at x. Flicker noise from 1 kHz adds only about 7%.
+  about 155 uV at x. A first reading put flicker noise at about 7% of the power, which was
+  wrong: split by device at ff_hot it is about a third (61 to 75% of the input pair's noise power
+  and 85 to 91% of the follower's).
 - Second attempt: the bias sources 5 uA and the column load mirrors it 1:1, for 4.8 uW more.
   The estimate fell to 297 uV at tt and 335 uV at ff_hot. The row stays pending. The next
   candidates are the OTA's share at x and the thermal noise of M12 in the Miller branch.
