@@ -1,11 +1,12 @@
 PDK_ROOT ?= /opt/pdk
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spiceinit
 
-.PHONY: all gmid sizing cosim figures tests signoff check column clean
+.PHONY: all gmid sizing cosim figures tests signoff check column clean layout
 
-all: gmid cosim
+all: gmid cosim layout
 
 build/spiceinit/.spiceinit:
 	mkdir -p $(@D)
@@ -31,10 +32,18 @@ build/cosim/sequencer.so: rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 cosim: build/cosim/sequencer.so
 
+# DRAWN CORE
+# The GDS is built here and never committed.
+build/layout/core.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py --out $@
+
+layout: build/layout/core.gds
+
 # DATASHEET FIGURES
-# Generated from the tables; the PNG files are committed.
-figures: gmid
+# Generated from the tables and the GDS; the PNG files are committed.
+figures: gmid layout
 	$(PYTHON) gmid/plot.py --out doc/figures
+	$(PYTHON_EXE) layout/plot.py --gds build/layout/core.gds --out doc/figures/core_layout.png
 
 # TESTS AND SIGN-OFF
 tests:

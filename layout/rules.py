@@ -1,0 +1,209 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# GDS LAYERS
+# Numbers and derivations as in the kit's KLayout DRC deck. Digital substrate (DigiSub) gaps are
+# not taken out of the p-well.
+ACTIV = (1, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL2 = (134, 0)
+
+LU_B_LIMIT_UM = 20.0
+
+# WIDE-LINE SPACING RULES
+# (rule, layer, width above which a line is wide, parallel run above which the rule applies, space), in um,
+# from the SG13G2 layout rules, sections 5.16, 5.17 and 5.25. The kit leaves inductor (IND) areas
+# out of TM2.bR, and this count does not.
+WIDE_RULES = [
+    ("M1.e", METAL1, 0.3, 1.0, 0.22),
+    ("M1.f", METAL1, 10.0, 10.0, 0.6),
+] + [
+    (f"M{n}.{suffix}", layer, width, run, space)
+    for n, layer in zip(range(2, 6), (METAL2, METAL3, METAL4, METAL5))
+    for suffix, width, run, space in (("e", 0.39, 1.0, 0.24), ("f", 10.0, 10.0, 0.6))
+] + [
+    ("TM2.bR", TOPMETAL2, 5.0, 50.0, 5.0),
+]
+
+CIRCLE_POINTS = 256
+RESOLUTION_UM = 0.005
+
+
+class RuleError(Exception):
+    pass
+
+
+def load(path, top_name=None):
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RuleError(f"{path}: cannot read as GDS ({error})") from None
+    if top_name is None:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            names = ", ".join(cell.name for cell in tops) or "none"
+            raise RuleError(f"{path}: name the top cell with --top (top cells: {names})")
+        top_name = tops[0].name
+    cell = layout.cell(top_name)
+    if cell is None:
+        raise RuleError(f"{path}: no cell named {top_name}")
+    if cell.bbox().empty():
+        raise RuleError(f"{path}: cell {top_name} is empty")
+    return layout, cell
+
+
+def region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    shapes = db.Region(cell.begin_shapes_rec(index))
+    shapes.merge()
+    return shapes
+
+
+def check_netlist(path, cell):
+    """Every port of the top cell's subcircuit in a SPICE netlist must be labelled in the top cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt ")]
+    ports = next((words[2:] for words in heads if words[1].lower() == cell.name.lower()), None)
+    if ports is None:
+        raise RuleError(f"{path}: no subcircuit {cell.name}")
+    ports = [port for port in ports if "=" not in port]
+
+    layout = cell.layout()
+    texts = {shape.text_string.lower() for index in layout.layer_indexes()
+             for shape in cell.shapes(index).each(db.Shapes.STexts)}
+    missing = [port for port in ports if port.lower() not in texts]
+    if missing:
+        raise RuleError(f"{path}: ports of {cell.name} with no label in the layout: {' '.join(missing)}")
+
+
+# LU.B
+# SG13G2 layout rules, section 7.2. The kit's deck only asks whether each N+ area touches ties grown
+# by 20 um. Here the largest distance is found by growing the ties with a disc and bisecting on its
+# radius.
+
+def latchup_regions(layout, cell):
+    activ = region(layout, cell, ACTIV)
+    outside_well = db.Region(cell.bbox()) - region(layout, cell, NWELL) - region(layout, cell, PWELL_BLOCK)
+    n_active = activ - region(layout, cell, PSD) - region(layout, cell, NSD_BLOCK)
+    p_active = activ & region(layout, cell, PSD)
+    return n_active & outside_well, p_active & outside_well
+
+
+def disc(radius):
+    points = [
+        db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
+                 round(radius * math.sin(2 * math.pi * k / CIRCLE_POINTS)))
+        for k in range(CIRCLE_POINTS)
+    ]
+    return db.Polygon(points)
+
+
+def covered(n_plus, ties, radius):
+    if radius == 0:
+        return (n_plus - ties).is_empty()
+    grown = ties.minkowski_sum(disc(radius))
+    grown.merge()
+    return (n_plus - grown).is_empty()
+
+
+def lu_b_max_um(layout, cell):
+    n_plus, ties = latchup_regions(layout, cell)
+    if n_plus.is_empty():
+        return 0.0
+    if ties.is_empty():
+        raise RuleError("N+ active outside a well, but no substrate tie in the layout")
+
+    dbu = layout.dbu
+    box = n_plus.bbox() + ties.bbox()
+    low, high = 0, math.ceil(math.hypot(box.width(), box.height())) + 1
+    if covered(n_plus, ties, low):
+        return 0.0
+    step = max(1, round(RESOLUTION_UM / dbu))
+    while high - low > step:
+        middle = (low + high) // 2
+        if covered(n_plus, ties, middle):
+            high = middle
+        else:
+            low = middle
+    return high * dbu
+
+
+# WIDE-LINE SPACING
+
+def wide_spacing(layout, cell):
+    dbu = layout.dbu
+    found = []
+    for rule, layer, width, run, space in WIDE_RULES:
+        metal = region(layout, cell, layer)
+        if metal.is_empty():
+            continue
+        half = round(width / 2 / dbu)
+        wide = metal.sized(-half).sized(half)
+        if wide.is_empty():
+            continue
+        # Shielding is off because the wide lines are also in the first input and would shield
+        # every pair from itself.
+        pairs = metal.separation_check(wide, round(space / dbu), False, db.Region.Euclidian, None,
+                                       round(run / dbu) + 1, None, False)
+        markers = pairs.polygons(1)
+        markers.merge()
+        for marker in markers.each():
+            box = marker.bbox()
+            found.append((rule, box.center().x * dbu, box.center().y * dbu))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="LU.b distance and wide-line spacing on a GDS")
+    parser.add_argument("gds")
+    parser.add_argument("--top", help="top cell (default: the only top cell)")
+    parser.add_argument("--netlist", help="SPICE netlist whose subcircuit of the top cell the layout must label")
+    args = parser.parse_args(argv)
+
+    try:
+        layout, cell = load(args.gds, args.top)
+        if args.netlist:
+            check_netlist(args.netlist, cell)
+        violations = wide_spacing(layout, cell)
+        for rule, x, y in violations:
+            print(f"note: {rule} at ({x:.3f}, {y:.3f}) um", file=sys.stderr)
+        print(f"wide_spacing_violations = {len(violations)}")
+        distance = lu_b_max_um(layout, cell)
+    except RuleError as error:
+        print(f"rules.py: {error}", file=sys.stderr)
+        return 1
+    print(f"lu_b_max_um = {distance:.3f}")
+    if distance > LU_B_LIMIT_UM:
+        print(f"note: LU.b exceeded, N+ active lies {distance:.3f} um from the nearest substrate tie",
+              file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
