@@ -28,7 +28,9 @@ set wr_vecnames
 save v(az_early) v(valid) v(col) v(out) v(vref) v(xcolumn.x) v(xcolumn.xopen.rst_hv) v(xcolumn.xopen.sel_hv)
 * The sequencer's outputs are undefined in the operating point, which then fails to converge at
 * some corners, so the run starts from zero with every supply applied and the sequencer in reset.
-tran 2n 18.5u uic
+* The time step is held to 1 ns: the cosimulated sequencer cannot step back, and a longer step
+* that ngspice rejects at a clock edge left the two out of step and stopped the run.
+tran 2n 18.5u 0 1n uic
 let x = v(xcolumn.x)
 let rst_hv = v(xcolumn.xopen.rst_hv)
 let sel_hv = v(xcolumn.xopen.sel_hv)
