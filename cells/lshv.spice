@@ -8,9 +8,14 @@ Xin_p in_b in vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1
 * pull-downs see only vdd on their gates, so they are wide against the weak PMOS loads
 Xdown_inverted inverted in vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 Xdown_follow follow in_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-* narrow and long to lose against the pull-downs at ss, 0 C, vpix 3.6 V
-Xup_inverted inverted follow vpix vpix sg13_hv_pmos w=0.3u l=1u ng=1
+* narrow and long to lose against the pull-downs at ss, 0 C, vpix 3.6 V. The inverted side is
+* 10% wider to carry the keep-low gate below, so both edges stay within 2.5% of their old delays.
+Xup_inverted inverted follow vpix vpix sg13_hv_pmos w=0.33u l=1u ng=1
 Xup_follow follow inverted vpix vpix sg13_hv_pmos w=0.3u l=1u ng=1
+* Without vdd both pull-downs are off, and a fast vpix ramp left the latch at mid-level with the
+* output inverter conducting. This pull-down, driven from inverted, settles the latch with out low
+* and only helps the input's pull-down, so it carries no standing current.
+Xkeep_low follow inverted vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * OUTPUT INVERTER
 * switch only, sized for a row gate load of about 20 fF

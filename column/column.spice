@@ -14,7 +14,7 @@ Xbias vbp vbn iref pd vdd vss bias
 Xlsrst rst rst_hv vdd vpix vss lshv
 Xlssel sel sel_hv vdd vpix vss lshv
 Xpix vpix rst_hv sel_hv diode col vss pixel3t
-Xload col iref pd vpix vss colload
+Xload col iref park pd vpix vdd vss colload
 
 * CDS STAGE
 Xcds col out ota_out x vcm vref vbp pd park az_early az amp vdd vss lemcds_cds_open

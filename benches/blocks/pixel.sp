@@ -9,11 +9,13 @@ Vvpix vpix 0 {vpix}
 * reset, so the diode holds a defined level when the column wakes at 1 us.
 Vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 9.1u 0 9.101u {vdd})
 Vsel sel_source 0 pwl(0 0 1u 0 1.001u {vdd} 9.1u {vdd} 9.101u 0)
+Vpark park_source 0 pwl(0 {vdd} 1.4u {vdd} 1.401u 0 9.1u 0 9.101u {vdd})
 Vrst rst_source 0 pwl(0 0 0.2u 0 0.201u {vdd} 0.4u {vdd} 0.401u 0
 + 2u 0 2.001u {vdd} 2.2u {vdd} 2.201u 0
 + 4.05u 0 4.051u {vdd} 4.25u {vdd} 4.251u 0)
 Rpd pd_source pd 1k
 Rsel sel_source sel 1k
+Rpark park_source park 1k
 Rrst rst_source rst 1k
 
 * LEVEL SHIFTERS
@@ -31,7 +33,7 @@ Iphoto diode 0 pwl(0 0 3u 0 3.001u 6.9n 3.2u 6.9n 3.201u 0)
 * COLUMN
 * the bias cell gives the column load its reference, off in power-down
 Xbias vbp vbn iref pd vdd 0 bias
-Xload col iref pd vpix 0 colload
+Xload col iref park pd vpix vdd 0 colload
 Xline col 0 column_line
 
 .include $ROOT/benches/include/column_line.spice

@@ -18,8 +18,12 @@ Vo_az o_az 0 {vdd}
 Vo_amp o_amp 0 0
 
 * PHOTODIODE
-* Held by a noiseless source at the level of the phase under test.
-Vo_diode o_diode 0 {vpix - 1.0}
+* Vo_diode sets the level of the phase under test. Go_diode joins it to the node as a 1 S
+* conductance, which the noise deck lowers to 1 pS so that the node floats on its 10 fF in the band
+* and the follower's gate follows its source. A controlled source is noiseless in .noise.
+Vo_diode o_diode_level 0 {vpix - 1.0}
+Go_diode o_diode_level o_diode o_diode_level o_diode 1
+Co_diode o_diode 0 10f
 
 * LOOP PROBE
 * Tian's two injections at the OTA output: Vprobe in series, Iprobe into the load side.
@@ -32,3 +36,9 @@ Iprobe 0 o_out dc 0 ac 0
 * the input pair's gate leakage of about 30 pA would drop 30 mV across 1 TOhm.
 Vservo o_out o_servo 0
 Lservo o_servo o_x 1Meg
+
+* DC PATH FOR THE HELD SINK GATE
+* park is low here, so the sink's held gate would have no DC path and gmin would set the sink
+* current. A 1 MH choke joins it to the diode at DC and is open above a few hundred hertz, so the
+* reference's noise stays out of the band as it does in the readout.
+Lhold xopen.iref xopen.xload.hold 1Meg
