@@ -25,15 +25,15 @@ Iphoto_more diode 0 PWL(0 0 8u 0 8.01u 40n 9.01u 40n 9.02u 0 13u 0 13.01u 4n 14.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(az_early) v(valid) v(col) v(out) v(vref) v(xcolumn.x) v(xcolumn.xopen.rst_hv) v(xcolumn.xopen.sel_hv)
+save v(az_early) v(valid) v(col) v(out) v(vref) v(xcolumn.x) v(xcolumn.xopen.xpixel_side.rst_hv) v(xcolumn.xopen.xpixel_side.sel_hv)
 * The sequencer's outputs are undefined in the operating point, which then fails to converge at
 * some corners, so the run starts from zero with every supply applied and the sequencer in reset.
 * The time step is held to 1 ns: the cosimulated sequencer cannot step back, and a longer step
 * that ngspice rejects at a clock edge left the two out of step and stopped the run.
 tran 2n 18.5u 0 1n uic
 let x = v(xcolumn.x)
-let rst_hv = v(xcolumn.xopen.rst_hv)
-let sel_hv = v(xcolumn.xopen.sel_hv)
+let rst_hv = v(xcolumn.xopen.xpixel_side.rst_hv)
+let sel_hv = v(xcolumn.xopen.xpixel_side.sel_hv)
 wrdata column.dat v(az_early) v(valid) v(col) v(out) v(vref) x rst_hv sel_hv
 .endc
 .end

@@ -51,7 +51,7 @@ foreach case amp030 amp055 amp080 az
   * OPERATING POINT
   * measure.py guards it from the core's labelled nets
   op
-  print v(o_out) v(o_x) v(xopen.xcds.xcore.xota.tail) v(xopen.xcds.xcore.xota.f1) v(xopen.xcds.xcore.xota.f2) v(xopen.xcds.xcore.xota.n1) v(xopen.xcds.xcore.xota.n2) v(xopen.xcds.xcore.vg12) > op_{$case}.txt
+  print v(o_out) v(o_x) v(xo_core.xota.tail) v(xo_core.xota.f1) v(xo_core.xota.f2) v(xo_core.xota.n1) v(xo_core.xota.n2) v(xo_core.vg12) > op_{$case}.txt
 
   * VOLTAGE INJECTION
   alter @Vprobe[acmag] = 1

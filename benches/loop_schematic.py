@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("pixel3t", "colload", "lshv", "tgate", "tgate_x", "trackbias", "cdscap", "bias", "core")
 
 # Nets of the core in the open column of the loop deck
-CORE = "xopen.xcds.xcore"
+CORE = "xo_core"
 WIRE_LOADS = (f"Xwires o_x {CORE}.f o_out o_ota {CORE}.vg12 {CORE}.xota.n1 {CORE}.xota.n2 "
               f"{CORE}.xota.tail {CORE}.xota.f1 {CORE}.xota.f2 {CORE}.xota.nb 0 core_wire_loads")
 

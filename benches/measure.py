@@ -135,7 +135,8 @@ LEVEL_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 def read_levels(path):
     """Values printed by ngspice as 'name = value' lines (print v(...) > file, or echo). A node is
     keyed by its last hierarchical name without the open column's o_ prefix, so
-    v(xopen.xcds.xcore.xota.tail) gives tail and v(o_out) gives out."""
+    v(xo_core.xota.tail) gives tail and v(o_out) gives out. On an extracted core the same probe
+    reads v(xo_core.xota_tail), which gives tail too."""
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"{path}: no such file")
@@ -150,6 +151,7 @@ def read_levels(path):
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         name = name.split(".")[-1]
+        name = re.sub(r"^x[a-z0-9]*_", "", name)
         if name.startswith("o_"):
             name = name[2:]
         try:

@@ -17,7 +17,7 @@ lemcds noise: column-referred noise spectra from .noise in autozero (charge samp
 * v(x) from the Cx that it measures. Controlled sources are noiseless.
 Eq_x q_x 0 o_x 0 1.5
 Eq_col q_col q_x o_col 0 -1
-Eq_f q_sum q_col xopen.xcds.xcore.f 0 -0.5
+Eq_f q_sum q_col xo_core.f 0 -0.5
 
 * CX PROBES
 * An AC current into x gives the capacitance on x besides Cin and Cf. A lone unit capacitor gives
@@ -67,7 +67,7 @@ ac lin 1 10Meg 10Meg
 let omega = 2 * pi * 10e6
 let unit = real(imag(1 / v(o_unit)) / omega)
 let ratio_col = v(o_col) / v(o_x)
-let ratio_f = v(xopen.xcds.xcore.f) / v(o_x)
+let ratio_f = v(xo_core.f) / v(o_x)
 let known = real(2 * unit * (1 - ratio_col) + unit * (1 - ratio_f))
 let cx = real(imag(1 / v(o_x)) / omega) - known
 alter @Ix_probe[acmag] = 0
@@ -82,9 +82,9 @@ alter @Eq_x[gain] = $weight
 alter Vo_az_early dc = $supply
 alter Vo_diode dc = $diode_sig
 op
-print v(o_out) v(o_x) v(xopen.xcds.xcore.xota.tail) v(xopen.xcds.xcore.xota.f1) v(xopen.xcds.xcore.xota.f2) v(xopen.xcds.xcore.xota.n1) v(xopen.xcds.xcore.xota.n2) v(xopen.xcds.xcore.vg12) > op_az.txt
-let sink_current = @n.xopen.xload.xsink1.nsg13_hv_nmos[ids] * 5
-let reference_current = @n.xopen.xload.xdiode1.nsg13_hv_nmos[ids] * 5
+print v(o_out) v(o_x) v(xo_core.xota.tail) v(xo_core.xota.f1) v(xo_core.xota.f2) v(xo_core.xota.n1) v(xo_core.xota.n2) v(xo_core.vg12) > op_az.txt
+let sink_current = @n.xo_side.xload.xsink1.nsg13_hv_nmos[ids] * 5
+let reference_current = @n.xo_side.xload.xdiode1.nsg13_hv_nmos[ids] * 5
 let diode_error = v(o_diode) - v(o_diode_level)
 print sink_current reference_current diode_error > load_az.txt
 noise v(q_sum) Vo_diode dec 20 1k 10G
@@ -98,9 +98,9 @@ alter Vo_az dc = 0
 alter Vo_diode dc = $diode_rst
 alter Vservo dc = 0
 op
-print v(o_out) v(o_x) v(xopen.xcds.xcore.xota.tail) v(xopen.xcds.xcore.xota.f1) v(xopen.xcds.xcore.xota.f2) v(xopen.xcds.xcore.xota.n1) v(xopen.xcds.xcore.xota.n2) v(xopen.xcds.xcore.vg12) > op_amp.txt
-let sink_current = @n.xopen.xload.xsink1.nsg13_hv_nmos[ids] * 5
-let reference_current = @n.xopen.xload.xdiode1.nsg13_hv_nmos[ids] * 5
+print v(o_out) v(o_x) v(xo_core.xota.tail) v(xo_core.xota.f1) v(xo_core.xota.f2) v(xo_core.xota.n1) v(xo_core.xota.n2) v(xo_core.vg12) > op_amp.txt
+let sink_current = @n.xo_side.xload.xsink1.nsg13_hv_nmos[ids] * 5
+let reference_current = @n.xo_side.xload.xdiode1.nsg13_hv_nmos[ids] * 5
 let diode_error = v(o_diode) - v(o_diode_level)
 print sink_current reference_current diode_error > load_amp.txt
 noise v(o_out) Vo_diode dec 20 1k 10G

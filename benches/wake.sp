@@ -14,7 +14,7 @@ lemcds wake: readout from power-down against the same readout with the column aw
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(az_early) v(amp) v(col) v(out) @n.xcolumn.xopen.xbias.xmirror.nsg13_lv_pmos[ids]
+save v(pd) v(az_early) v(amp) v(col) v(out) @n.xcolumn.xopen.xpixel_side.xbias.xmirror.nsg13_lv_pmos[ids]
 
 * FROM POWER-DOWN, FLASH SCALED TO A 250 MV STEP
 let flash = 3.2n
@@ -37,9 +37,9 @@ while runs < 3
   alterparam i_flash = $&flash
   reset
   * reset drops the save list, and with it the device current
-  save v(pd) v(az_early) v(amp) v(col) v(out) @n.xcolumn.xopen.xbias.xmirror.nsg13_lv_pmos[ids]
+  save v(pd) v(az_early) v(amp) v(col) v(out) @n.xcolumn.xopen.xpixel_side.xbias.xmirror.nsg13_lv_pmos[ids]
 end
-let ibias = @n.xcolumn.xopen.xbias.xmirror.nsg13_lv_pmos[ids]
+let ibias = @n.xcolumn.xopen.xpixel_side.xbias.xmirror.nsg13_lv_pmos[ids]
 wrdata wake_asleep.dat v(pd) v(az_early) v(amp) v(col) v(out) ibias
 
 * AWAKE FOR 10 US BEFORE THE SAME READOUT

@@ -6,6 +6,14 @@ Xopen vdd vpix vss vcm vref pd park rst sel az_early az amp out out x col diode 
 * ota_out to out.
 .subckt lemcds_column_open vdd vpix vss vcm vref pd park rst sel az_early az amp out ota_out x
 + col diode
+Xpixel_side vdd vpix vss vbp pd park rst sel col diode lemcds_pixel_side
+Xcds col out ota_out x vcm vref vbp pd park az_early az amp vdd vss lemcds_cds_open
+.ends
+
+* The bias and the pixel side of the column, without the CDS stage. The open-column benches place
+* it beside the core itself, because signoff maps probes of the core's inner nets onto its
+* extraction only below an instance that the deck places.
+.subckt lemcds_pixel_side vdd vpix vss vbp pd park rst sel col diode
 
 * BIAS
 Xbias vbp vbn iref pd vdd vss bias
@@ -15,9 +23,6 @@ Xlsrst rst rst_hv vdd vpix vss lshv
 Xlssel sel sel_hv vdd vpix vss lshv
 Xpix vpix rst_hv sel_hv diode col vss pixel3t
 Xload col iref park pd vpix vdd vss colload
-
-* CDS STAGE
-Xcds col out ota_out x vcm vref vbp pd park az_early az amp vdd vss lemcds_cds_open
 
 * WIRE LOADS
 Xwvbp vbp vss cparasitic c=15f

@@ -465,7 +465,7 @@ GOOD_LEVELS = {"out": 0.30, "x": 0.30, "tail": 0.82, "f1": 0.57, "f2": 0.57, "n1
                "vg12": 0.76}
 
 
-def write_levels(path, levels, prefix="xopen.xcds.xcore.xota."):
+def write_levels(path, levels, prefix="xo_core.xota."):
     lines = []
     for name, value in levels.items():
         node = f"o_{name}" if name in ("out", "x") else prefix + name
@@ -478,6 +478,13 @@ def test_read_levels_names(tmp_path):
     write_levels(path, GOOD_LEVELS)
     levels = measure.read_levels(path)
     assert levels == pytest.approx(GOOD_LEVELS)
+
+
+def test_read_levels_extracted_names(tmp_path):
+    # an extracted core flattens xota.tail into xota_tail
+    path = tmp_path / "op.txt"
+    write_levels(path, GOOD_LEVELS, prefix="xo_core.xota_")
+    assert measure.read_levels(path) == pytest.approx(GOOD_LEVELS)
 
 
 def test_read_levels_missing_garbled_and_doubled(tmp_path):

@@ -107,7 +107,7 @@ def write_bench(folder, az_density=100e-9, amp_density=200e-9, sink=5.0e-6, refe
         write_spectrum(folder / f"noise_{phase}.dat", frequency, np.full_like(frequency, density))
         nodes = []
         for name, value in (levels or LEVELS).items():
-            node = f"o_{name}" if name in ("out", "x") else f"xopen.xcds.xcore.xota.{name}"
+            node = f"o_{name}" if name in ("out", "x") else f"xo_core.xota.{name}"
             nodes.append(f"v({node}) = {value:.10e}")
         (folder / f"op_{phase}.txt").write_text("\n".join(nodes) + "\n")
         (folder / f"load_{phase}.txt").write_text(

@@ -1,7 +1,9 @@
 * COLUMN WITH ITS LOOP OPEN AT THE OTA OUTPUT
-* Its nodes carry the prefix o_, so that a deck can hold it beside a transient column.
-Xopen vdd vpix 0 vcm vref o_pd o_park o_rst o_sel o_az_early o_az o_amp o_out o_ota o_x o_col
-+ o_diode lemcds_column_open
+* lemcds_column_open as two instances placed here, so that probes of the core's inner nets
+* (xo_core.xota.n1) reach its extraction too. Its nodes carry the prefix o_, so that a deck can
+* hold it beside a transient column.
+Xo_side vdd vpix 0 o_vbp o_pd o_park o_rst o_sel o_col o_diode lemcds_pixel_side
+Xo_core o_col o_x o_out o_ota vcm vref o_vbp o_pd o_park o_az_early o_az o_amp vdd 0 core
 
 * LOADS
 Xo_line o_col 0 column_line
@@ -41,4 +43,4 @@ Lservo o_servo o_x 1Meg
 * park is low here, so the sink's held gate would have no DC path and gmin would set the sink
 * current. A 1 MH choke joins it to the diode at DC and is open above a few hundred hertz, so the
 * reference's noise stays out of the band as it does in the readout.
-Lhold xopen.iref xopen.xload.hold 1Meg
+Lhold xo_side.iref xo_side.xload.hold 1Meg
