@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures
-are from schematic netlists (no layout is drawn yet), from ``signoff sim`` or ``signoff run``
-on ``signoff/lemcds.toml`` unless a scratch deck is named.
+Each entry is a failure met while building the column, with its cause and the fix. Figures are
+from ``signoff sim`` or ``signoff run`` on ``signoff/lemcds.toml`` unless a scratch deck or
+configuration is named. Entries up to the crossings are from schematic netlists. Later entries say
+whether a figure comes from the schematic or from the drawn core's extraction.
 
 OTA gain short of 70 dB
 -----------------------
@@ -107,8 +108,8 @@ Noise over the specification
   wrong: split by device at ff_hot it is about a third (61 to 75% of the input pair's noise power
   and 85 to 91% of the follower's).
 - Second attempt: the bias sources 5 uA and the column load mirrors it 1:1, for 4.8 uW more.
-  The estimate fell to 297 uV at tt and 335 uV at ff_hot. The row stays pending. The next
-  candidates are the OTA's share at x and the thermal noise of M12 in the Miller branch.
+  The estimate fell to 297 uV at tt and 335 uV at ff_hot. The row stayed pending after this
+  attempt. The third attempt, which meets it, is under "Noise, third attempt".
 
 Output moving as valid fell
 ---------------------------
@@ -121,12 +122,540 @@ Output moving as valid fell
 - Fix: a RELEASE state holds amp and every other switch for one clock after valid falls. start
   also passes a two-flop synchroniser, and a pulse that rises during a row is ignored.
 
-Crossings run so far
+Figures are from schematic netlists, from ``signoff sim`` on a scratch copy of
+``signoff/lemcds.toml`` with ``--samples 0`` (one corner a call), unless a scratch deck is named.
+The scratch copy adds the crossing corners listed at the end and nothing else that the decks see.
+The noise figures are estimates from ``.noise``.
+
+Held column sink gate
+---------------------
+
+- Seen: the bias reference's noise reached the column through the sink gate at full bandwidth.
+  The sink, its diode, the bias core and rppd carried 194 uV of the 335 uV at ff_hot.
+- Fix: ``colload`` now joins the sink's gate (net ``hold``) to its diode through an sg13_lv PMOS
+  while park is high, and holds it on 0.30 pF of cap_cmim through the row. The new ports are
+  ``col iref park pd vpix vdd vss``. The PMOS well is on vdd, because an NMOS switch gets only
+  0.27 V of V_GS on a gate at 0.81 V at ss_cold. The pd clamp moved from the diode onto ``hold``.
+- Seen: with the first clamp (hv NMOS, 1 um by 0.45 um) the held gate fell by 8.3 uV/us at ff_hot
+  (``colload`` bench), because the clamp's subthreshold leakage outweighed the PMOS drain junction.
+- Fix: the clamp is now 0.5 um by 1 um. The two leakages nearly cancel, and the held gate rises by
+  2.5 uV/us at ff_hot.
+
+The ``colload`` block bench wakes the bias cell and the load with the sequencer's timing (pd falls,
+park falls 0.4 us later) and a pixel on the column line. It prints the reference current at the
+fall of park against its final value, which the new project row ``hold_reference_settled`` holds
+to 1%.
+
+.. list-table:: ``colload`` bench
+   :header-rows: 1
+
+   * - Corner
+     - iref_settle_pct
+     - gate_error_mv
+     - hold_slope_uv_per_us
+     - iref_ua
+     - sink_ua
+   * - tt
+     - 0.61
+     - 0.91
+     - 0.2
+     - 4.88
+     - 5.12
+   * - ss_cold
+     - 0.59
+     - 0.75
+     - 0.0
+     - 3.60
+     - 3.71
+   * - ss_hot
+     - 0.23
+     - 0.75
+     - 0.55
+     - 4.61
+     - 4.73
+   * - ff_hot
+     - 0.66
+     - 1.11
+     - 2.5
+     - 6.77
+     - 7.17
+
+gate_error_mv is the held gate 0.1 us after park falls against the diode's final level. It holds
+the last 0.2 to 0.7% of bias settling and the PMOS charge injection, and both only move the
+column's DC level, which CDS removes.
+
+Note that the reference itself is not 5 uA at every corner. The constant-gm bias on rppd gives
+3.6 uA at ss_cold and 6.8 uA at ff_hot, so a fixed 5 uA window of 10% would fail there. The noise
+bench therefore holds the sink within 10% of its own reference, and the reference within 0.5 to
+2 times 5 uA.
+
+Longest hold
+~~~~~~~~~~~~
+
+A 200 us copy of the ``colload`` bench at ff_hot (scratch deck ``colload_long.sp``) gives a held
+gate rising by 2.46 uV/us and the column falling by 3.0 uV/us. That moves out by 6.0 uV/us, so the
+droop alone uses up the settle row's 0.5 mV 83 us after the fall of park. Beside the 0.306 mV that
+the settle bench shows at ff_hot, the remaining 0.19 mV lasts 32 us. The droop is linear over that
+time, so the settle window (amp + 1 us to amp + 5 us) sees the same 24 uV of it for any hold. The
+leakage into x (-76 uV/us at ff_hot) limits the output's hold well before this.
+
+Open-column decks
+-----------------
+
+- Seen: the loop and noise decks hold park low, so the held gate has no DC path there.
+- Fix: ``benches/include/column_open.spice`` joins the held gate to the diode through a 1 MH choke
+  (``Lhold``), as ``Lservo`` does for x. It is a short at DC and open above a few hundred hertz.
+  The noise deck shorts it (1 nH) for its transient, like ``Lservo``.
+- Seen: the noise deck held the photodiode with an ideal source, which grounds the follower's gate.
+- Fix: ``Vo_diode`` now sets a level that ``Go_diode``, a VCCS, joins to the node. It is 1 S in the
+  loop deck, whose closed-loop drive uses ``Vo_diode``, and 1 pS in the noise deck. The node has
+  10 fF as in the readout. The held diode sits within 0.6 mV of its level in the operating point.
+
+Noise, third attempt
 --------------------
 
-- ``lshv`` at ss, 0 C, vdd 1.08 V, vpix 3.6 V (scratch deck with the ss libraries): rise 1.12 ns,
-  fall 1.37 ns, full swing, no static current. It still switches at vdd 0.9 V and fails at 0.8 V.
-- ``pixel`` at ss, 0 C, 1.08 V, vpix 3.6 V: 99 mV step, settled in 0.148 us; at ff, 70 C, 1.08 V,
-  vpix 3.0 V: 96 mV step, settled in 0.172 us, 4.6 nA in power-down. These ran with the first
-  column load (1 uA reference mirrored 1:5 into the same 5 uA sink).
-- The other blocks have not run at the crossings yet (``corners`` on the pending list).
+The noise deck now writes the spectra of both phases (``noise_az.dat``, referred to the column
+through the sampled charge at x, and ``noise_amp.dat`` at out) and the operating point's node
+voltages. ``benches/measure.py noise`` checks the OTA's operating point with ``ota_guard``, the
+sink current and the photodiode level, and integrates the spectra. Each is weighted by the CDS
+difference transfer, 2 sin^2(pi f T) below 1/(2T) and 1 above, with T = 1.1 us from the fall of
+az_early to valid. The amplify spectrum is referred to the column through the gain of 2.
+
+Cx is taken from an AC current into x with S_az, S_park and S_fb open, less the currents into Cin
+and Cf, with Cu from a lone unit capacitor at the same corner. Cx is flat at 41.1 to 41.2 fF from
+3 to 30 MHz at tt and falls to 24.5 fF at 1 GHz, so it is taken at 10 MHz. The device-parameter sum
+that the deck used before gives 17.7 fF, because it left out the switches' gate overlaps and the
+plates' parasitics. The difference moves the autozero weight by 1.2%.
+
+.. list-table:: ``noise`` bench, uV rms at the column
+   :header-rows: 1
+
+   * - Corner
+     - column_uv
+     - column_unweighted_uv
+     - az_uv
+     - amp_uv
+     - cx_ff
+   * - tt
+     - 214.5
+     - 254.3
+     - 167.0
+     - 134.7
+     - 41.2
+   * - ss_cold
+     - 196.3
+     - 235.8
+     - 152.0
+     - 124.3
+     - 41.4
+   * - ss_hot
+     - 222.0
+     - 268.8
+     - 171.7
+     - 140.7
+     - 39.6
+   * - ff_hot
+     - 240.2
+     - 282.2
+     - 187.8
+     - 149.9
+     - 40.6
+
+The row is met at the four corners, with 4% to spare at ff_hot. On the drawn core's extraction
+the same bench gives 216.3, 197.9, 223.6 and 242.1 uV at tt, ss_cold, ss_hot and ff_hot, with
+Cx at 60 to 61 fF (scratch copy of ``signoff/lemcds.toml`` with the core's layout key). Two scratch variants of the deck at
+ff_hot show what each change is worth:
+
+- Gate following the diode (``Lhold`` shorted): 303.4 uV weighted, 345.7 uV unweighted.
+- Photodiode held by an ideal source (``Go_diode`` at 1 S): 237.4 uV, so the floating diode costs
+  2.8 uV, less than the 7 uV first estimated.
+
+The row is met, so the input pair's gate area is not changed. To show what that lever is worth,
+scratch copies of the cells with a longer input pair (W scaled with L, so the current density stays)
+ran the noise and settle benches at ff_hot. The OTA cell itself is unchanged.
+
+.. list-table:: Input pair length at ff_hot (scratch cells)
+   :header-rows: 1
+
+   * - Input pair (each of four)
+     - column_uv
+     - settle error_mv
+     - out_slope_uv_per_us
+     - cx_ff
+   * - 4.53 um by 0.26 um (drawn)
+     - 240.2
+     - 0.306
+     - -76
+     - 40.6
+   * - 6.97 um by 0.40 um
+     - 231.2
+     - 0.421
+     - -105
+     - 69.8
+   * - 8.71 um by 0.50 um
+     - 230.6
+     - 0.512
+     - -128
+     - 94.5
+
+The flicker saving stops near 0.4 um, while the gate overlap's leakage into x keeps growing, and
+0.5 um misses the settle row.
+
+Level shifter at power-up
+-------------------------
+
+- Seen: with vdd at 0 V and vpix ramped in 20 ns, both ``lshv`` latches stopped at mid-level and
+  their output inverters drew 95 uA from vpix at tt and 162 uA at ff_hot (``lshv_powerup`` bench
+  on the old cell). At ff_hot a 100 ns ramp still drew 146 uA.
+- Cause: without vdd both pull-downs are off, and the cross-coupled PMOS pair has no way to pull its
+  low side down, so it keeps whatever levels the ramp coupled onto it.
+- Fix: an hv NMOS (0.3 um by 0.45 um) from ``follow`` to vss, its gate on ``inverted``, settles the
+  latch with out low. It only adds to the input's own pull-down of ``follow``, so it carries no
+  standing current. Its gate slowed the falling output edge by 5%, so ``Xup_inverted`` went from
+  0.30 to 0.33 um.
+
+.. list-table:: ``lshv`` bench before and after, rise and fall in ns
+   :header-rows: 1
+
+   * - Corner
+     - Old cell
+     - New cell
+   * - tt
+     - 0.653, 1.111
+     - 0.661, 1.121
+   * - ss_cold
+     - 0.964, 1.425
+     - 0.959, 1.446
+   * - ss_hot
+     - 1.020, 1.658
+     - 1.027, 1.678
+   * - ff_hot
+     - 0.522, 0.999
+     - 0.534, 1.005
+   * - ss, 0 C, 1.08 V, vpix 3.6 V
+     - 1.129, 1.374
+     - 1.151, 1.400
+
+The old cell ran from a scratch copy of the cells with ``lshv.spice`` taken from the last commit.
+The new bench ``lshv_powerup`` ramps vpix in 20 ns and in 100 ns with vdd at 0 V, averages the vpix
+current of both shifters (rst and sel with their row loads) from 1.5 to 2.9 us, and then brings
+vdd up and checks that both shifters switch. The new project row ``lshv_powerup_current`` holds
+``ipix_ua`` to 1 uA.
+
+.. list-table:: ``lshv_powerup`` bench, new cell
+   :header-rows: 1
+
+   * - Corner
+     - ipix_ua (20 ns)
+     - ipix_slow_ua (100 ns)
+   * - tt
+     - 1.7e-6
+     - 1.7e-6
+   * - ss_cold
+     - 3.6e-8
+     - 3.6e-8
+   * - ss_hot
+     - 3.6e-6
+     - 3.6e-6
+   * - ff_hot
+     - 1.2e-4
+     - 1.2e-4
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the crossings that the specification's ranges allow, from
+the scratch configuration with four extra corners:
+
+- ``x_ss_cold_hv``: ss, 0 C, vdd 1.08 V, vpix 3.6 V, wcs passives.
+- ``x_ff_hot_low``: ff, 70 C, vdd 1.08 V, vpix 3.0 V, bcs passives.
+- ``x_ss_bcs``: ss transistors with bcs passives, 27 C, 1.2 V, 3.3 V.
+- ``x_ff_wcs``: ff transistors with wcs passives, 27 C, 1.2 V, 3.3 V.
+
+Every block worked and met its rows at every crossing, so nothing was mended and no row was added.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Bench, figures
+     - x_ss_cold_hv
+     - x_ff_hot_low
+     - x_ss_bcs
+     - x_ff_wcs
+   * - pixel, col_step (mV) and col_settle_us
+     - 98.2, 0.184
+     - 95.1, 0.139
+     - 96.4, 0.138
+     - 97.6, 0.171
+   * - pixel, hv_gate_max (V)
+     - 3.63
+     - 3.02
+     - 3.33
+     - 3.32
+   * - lshv, rise_ns and fall_ns
+     - 1.151, 1.400
+     - 0.692, 1.265
+     - 0.761, 1.260
+     - 0.584, 1.015
+   * - lshv_powerup, ipix_ua
+     - 5.9e-8
+     - 7.8e-5
+     - 2.0e-7
+     - 1.8e-5
+   * - bias, bias_us and iref_ua
+     - 0.317, 3.60
+     - 0.396, 6.25
+     - 0.164, 5.27
+     - 0.262, 4.54
+   * - tgate, r_max_kohm and r_vcm_kohm
+     - 16.8, 0.815
+     - 1.49, 0.517
+     - 4.15, 0.476
+     - 1.14, 0.361
+   * - trackbias, margin_v
+     - 0.095
+     - 0.218
+     - 0.150
+     - 0.396
+   * - trackbias, pm_amp_deg and pm_az_deg
+     - 85.7, 69.0
+     - 77.9, 61.7
+     - 81.1, 65.3
+     - 81.3, 64.3
+   * - ota, gain_db
+     - 76.7
+     - 73.1
+     - 75.0
+     - 76.2
+   * - colload, iref_settle_pct and sink_ua
+     - 0.52, 3.81
+     - 0.34, 6.51
+     - 0.60, 5.47
+     - 0.51, 4.82
+   * - gain, cds_gain
+     - 1.9994
+     - 1.9991
+     - 1.9993
+     - 1.9994
+   * - settle, error_mv
+     - 0.0047
+     - 0.236
+     - 0.018
+     - 0.131
+   * - loop, pm_deg and bw_mhz
+     - 72.1, 4.81
+     - 64.8, 5.85
+     - 68.9, 5.77
+     - 67.8, 4.17
+   * - noise, column_uv
+     - 196.9
+     - 239.0
+     - 227.7
+     - 202.8
+
+The tightest case is the replica stack at ``x_ss_cold_hv``, with 95 mV of margin_v, the same corner
+of process, temperature and vdd as ss_cold.
+
+
+Wake figure
+-----------
+
+- Seen: ``wake.settle_us`` printed 0.61 us at ss_cold, while out first stays within 0.5 mV of its
+  own final value about 1.48 us after pd release there.
+- Cause: the figure compared the readout from power-down with the same readout taken awake, so the
+  amplify settling, the same in both, cancelled.
+- Fix: ``settle_us`` is now the time from pd release until out stays within 0.5 mV of its own
+  final value, and the old comparison is printed as ``match_us`` with a project row of its own
+  (``wake_match``, at most 2 us), so the later of the two is judged. The extracted core gives
+  1.42 to 1.50 us for ``settle_us`` and 0.51 to 0.61 us for ``match_us`` over the four corners
+  (scratch copy of ``signoff/lemcds.toml``, ``--samples 0``).
+
+Cosimulated sequencer out of step
+---------------------------------
+
+- Seen: with the drawn core's extraction, the power bench at tt and the column bench at ss_hot and
+  ff_hot stopped with "Timestep too small" on the logic supply, after d_cosim's "XSPICE time is
+  behind vtime" at a clock edge.
+- Cause: the Verilated sequencer cannot step back. When ngspice rejects a time step across a
+  clock edge after the sequencer has moved on, the two disagree on the time of the edge. The
+  schematic took other steps and missed it by chance.
+- Fix: the cosim benches hold the time step to 1 ns. Both benches then ran at the four corners on
+  the extraction (45 s for the column bench). The warning still appears in some runs without
+  harm, and is watched in the run logs.
+
+Probes of the core's inner nets on its extraction
+-------------------------------------------------
+
+- Seen: the loop deck on the extracted core stopped with "vector xopen.xcds.xcore.xota.tail is not
+  available".
+- Cause: signoff maps a probe such as ``xcore.xota.tail`` onto the extraction's flat net
+  ``xcore.xota_tail`` only below an instance of the core that the deck itself places. The open
+  column placed the core two subcircuits down.
+- Fix: ``lemcds_column_open`` is split into ``lemcds_pixel_side`` (bias and pixel side) and the CDS
+  stage, and the open-column include places ``lemcds_pixel_side`` and the core side by side. The
+  measurement reads ``xota_tail`` as ``tail``. The loop and noise benches then ran at the four
+  corners on the extraction.
+
+Schematic loop bench and the signoff netlist
+--------------------------------------------
+
+- Seen: the first ``loop_schematic`` command bench was refused, because it never read
+  ``$SIGNOFF_NETLIST``.
+- Fix: the bench holds the OTA (``cell = "ota"``), which has no layout of its own, and takes the
+  OTA's netlist from signoff and the other cells' schematics from ``cells/``.
+
+Drawn core: OTA and tracking-bias rows
+--------------------------------------
+
+The OTA region of ``layout/core.py`` is drawn from single-finger PCells, abutted wherever two
+neighbours share a diffusion net. Figures are from ``signoff run`` with ``--only drc,lvs`` on a
+scratch copy of ``signoff/core.toml`` whose cell holds only the OTA and trackbias (Cc left out),
+unless another run is named.
+
+Sink fingers that the PCell cannot contact
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: M15 and M16 (w 2.34 um, ng 11) and M17 (w 0.852 um, ng 4) come to 0.213 um a finger.
+- Cause: the kit's nmos PCell draws no contacts on a finger under 0.3 um that is not a multiple
+  of 10 nm.
+- Fix: W and L are kept. M15 and M16 are drawn as six 0.39 um fingers and M17 as two fingers, and
+  ``cells/ota.spice`` carries ng 6 and ng 2 with the reason. The sinks' pairs sit in one row in
+  the order A B A C B A B (C is M17), with dummies at both ends. An exact common centroid needs an
+  even number of pairs for each sink.
+
+M17 width off the drawing grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: two 0.426 um fingers gave off-grid Activ and GatPoly in the kit's DRC.
+- Cause: 0.852 um is no multiple of the kit's 5 nm grid, whatever the finger count.
+- Fix: M17 is drawn as two 0.425 um fingers, and the schematic now carries w 0.85 um, so the two
+  agree exactly.
+
+Off-grid shapes and pSD notches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the first OTA region gave about 10,000 off-grid markers and seven pSD.b markers (space
+  0.31 um).
+- Cause: row origins and via centres were computed sums, not snapped to 5 nm, and the separate
+  PMOS segments of a row (dummies, cascodes) left pSD gaps under 0.31 um.
+- Fix: every placement and rectangle is snapped to the 5 nm grid, and one pSD rectangle covers
+  each PMOS row. The OTA region then passed DRC with no marker and LVS matched.
+
+Other finger changes
+~~~~~~~~~~~~~~~~~~~~
+
+- The input pair units (M1A to M2B) are drawn as two 2.265 um fingers round their own drain, so
+  that the units of the A B B A row share their tail diffusions. ``cells/ota.spice`` carries ng 2.
+- M12 is drawn as six 0.4 um fingers beside M11 (0.4 um), and carries ng 6.
+
+Wire load of the first floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the first OTA region put 55 to 87 fF of wiring on f1, f2, n1 and n2 (``signoff
+  extract`` of the region), against 4 to 6 fF in the estimated wire loads. Up to 28 fF of it was
+  coupling between f1 and f2 and between n1 and n2.
+- Cause: every net had its Metal3 spine at the far right of the rows, so each track ran up to
+  80 um beside its neighbours, and the clamps and M9 sat far from the nodes they serve.
+- Fix: each spine stands where its tracks need the least extension, the sinks' row sits right
+  under the input pair, the clamps sit beside the mirror, M5 starts under the input pair, and an
+  empty track level or a bias track separates f1 from f2 and n1 from n2. The region now has
+  (extraction, wiring to every other net): n1 22.5 fF, tail 14.7 fF, f1 11.8 fF, f2 10.9 fF,
+  n2 7.9 fF, nz 3.4 fF.
+- With these values in place of the estimated wire loads (nb 41 fF and vg12 23 fF too), the
+  schematic loop bench (``loop_schematic`` through a scratch configuration) gave a phase margin
+  of 67.4 deg at ss_cold, 64.3 deg at tt and 61.5 deg at ff_hot, against 70.2, 66.8 and 63.8 deg
+  with the estimates, all in autozero. The specification asks for 55 deg.
+
+Finger counts in the schematic figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The new finger counts alone (estimated wire loads, schematic, ``loop_schematic`` and ``ota``
+benches through scratch configurations that differ only in ``cells/ota.spice``):
+
+======== ================== ================== ============= =============
+Corner   Phase margin, old  Phase margin, new  OTA gain, old OTA gain, new
+======== ================== ================== ============= =============
+tt       64.9 deg           66.8 deg           75.3 dB       75.5 dB
+ss_cold  61.8 deg           70.2 deg           76.9 dB       76.6 dB
+ff_hot   66.3 deg           63.8 deg           73.0 dB       73.4 dB
+======== ================== ================== ============= =============
+
+Four fingers of 0.585 um for M15 and M16 would give an exact A B C B A centroid and a shorter
+row, but the OTA gain fell to 71.4 dB at ff_hot, so six fingers were kept.
+
+Labels for probes of inner nets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the layout matches the schematic, the extraction takes its net names from the schematic,
+so ``v(xcore.xota.n1)`` reaches net ``xota_n1``. Under a layout fault the names come from the
+labels in the top cell. With the OTA region, a probe deck (``v(xcore.xota.n1)``,
+``v(xcore.xota.tail)``, ``v(xcore.vg12)`` at tt) and one Metal1 strip removed from the layout:
+
+=================== =========================================
+Label text          Probe of the faulty extraction
+=================== =========================================
+``n1``              fails, ngspice finds no ``xcore.xota_n1``
+``xota/n1``         reaches the net
+``xota_n1``         reaches the net
+``xota.n1``         reaches the net
+=================== =========================================
+
+The core labels the OTA's inner nets by their schematic path (``xota/n1``, ``xota/n2``,
+``xota/f1``, ``xota/f2``, ``xota/tail``, ``xota/nz``), and the core's own nets by name (``f``,
+``vg12``).
+
+This holds where the deck itself places the core (``Xcore ... core``), which the open-column
+decks now do (see "Probes of the core's inner nets on its extraction" above). Nets of the core's
+own level (``f``, ``vg12``) keep their path and are reached.
+
+Drawn core: capacitor row and switches
+--------------------------------------
+
+- Seen: the kit's KLayout deck (``run_drc.py``, tables metal1 and metaln, one thread) passed two
+  0.5 um Metal2 lines 0.23 um apart over 5 um, two 0.5 um Metal1 lines 0.21 um apart, and two
+  11 um Metal2 lines 0.5 um apart over 12 um. It flagged M2.e for a 0.5 um line beside a 0.2 um
+  line at 0.23 um. The first cut of ``layout/rules.py`` also counted no violation for the wide
+  pairs, which its tests caught.
+- Cause: M1.e, M1.f, Mn.e, Mn.f and TM2.bR check the metal against its own wide part. Each wide
+  line is in both inputs, and with shielding on it hides the facing line from itself. The
+  same check in klayout.db gives no marker with shielding on and both markers with it off.
+- Fix: ``layout/rules.py`` runs the separation with shielding off and merges the two markers of a
+  pair into one violation. Its tests draw pairs on both sides of each limit. The kit's own DRC
+  still lets such pairs through, so the project's count is the check that holds them.
+
+Via stack pads below the minimum area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the first DRC of the capacitor and switch block alone (``signoff run`` on a scratch
+  configuration, ``--only drc,lvs``) gave M2.d, M3.d and M4.d at every via stack that passes a
+  metal without a wire on it.
+- Cause: the ``via_stack`` PCell draws 0.29 by 0.2 um pads on the metals in between, 0.058 um2
+  against 0.144 um2.
+- Fix: the block draws a 0.4 um square pad on each of those metals. The risers of the assembly
+  that reach the block's x, nz and ota_out points needed the same pads.
+
+Gate contact notch
+~~~~~~~~~~~~~~~~~~
+
+- Seen: Gat.b (0.18 um) at every enable inverter, between the gate end and its contact pad.
+- Cause: the poly neck from the 0.26 um gate to the 0.3 um pad was 0.13 um wide, which left a
+  0.17 um notch on each side.
+- Fix: the neck is as wide as the gate it serves.
+
+TopMetal1 notch beside the x lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: TM1.b (1.64 um) at the S_park via pad.
+- Cause: the pad stood 1.33 um from the x lane below the bar that joins them.
+- Fix: the first pad is joined to the lane over its whole height.
+
+Switch row drawn at the wrong height
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the assembled core failed DRC with about 40 errors in the OTA region (NW.e, pSD.d,
+  Gat.f and others near y = 14 um) and LVS, while the block alone was clean.
+- Cause: ``draw_switch`` received the block's x offset but used its row heights as absolute
+  values, so the switches sat 48 um below the rest of the block. The block alone was always
+  drawn at the origin, where the error cannot show.
+- Fix: the switch takes both offsets. The scratch script now draws the block at (0, 0) and at
+  (13.7, 46) um and compares every layer after the shift.

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reading and arithmetic only. Each fi
 checked against the plan, the plan was fixed, and no requirement was eased. A second set of cases
 came from a later reading of the plan, and the OTA's first-stage change was made after both. A
 separate review of those changes, which saw only the requirements, the plan and the netlists,
-gave cases 19 to 22. The last
-column names the bench or test that now covers each case.
+gave cases 19 to 22. The landed column was then read netlist by netlist and simulated bench by
+bench (cases L1 to L8), and the plan's changes after it were reviewed by reading and arithmetic
+(cases P1 to P8). The last column names the bench or test that now covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -21,9 +22,11 @@ column names the bench or test that now covers each case.
      - A 1.0 us wake and a 1.0 us reset put the first settled output 3.1 us after pd release,
        against the 2 us wake row. A wake bench that watched out in autozero would have passed.
      - serious
-     - Wake 0.4 us and reset 0.4 us, amp at 0.9 us, valid at 1.9 us. The wake figure is the time
-       from pd release until out stays within 0.5 mV of the same readout taken awake.
-     - ``wake`` bench at every corner (``settle_us``); the old timing is not kept as a deck
+     - Wake 0.4 us and reset 0.4 us, amp at 0.9 us, valid at 1.9 us. The wake figure was the time
+       from pd release until out stays within 0.5 mV of the same readout taken awake, which case
+       L1 replaced.
+     - ``wake`` bench at every corner (``settle_us``, ``match_us``); the old timing is not kept as
+       a deck
    * - 2
      - A photocurrent that keeps flowing after the reset pulse ramps out by about 20 mV over the
        settling window, so a perfect core fails the settle row.
@@ -50,16 +53,16 @@ column names the bench or test that now covers each case.
      - The noise bench had no DC level for the photodiode node, and a holding resistor adds the
        reset noise that the specification excludes.
      - serious
-     - The photodiode node is held by a noiseless DC source at the level that a transient readout
-       in the same deck gives, in each phase.
-     - ``noise`` bench (prints the signal level)
+     - The photodiode node is held at the level that a transient readout in the same deck gives,
+       in each phase, through a noiseless conductance (case P5).
+     - ``noise`` bench (prints the signal level, guards the node within 5 mV of it)
    * - 6
      - The noise budget left out the autozero factor (Cin + Cf + Cx)/Cf, the OTA's excess noise and
        the column load, and the sampled column noise.
      - serious
      - The autozero term is the charge sampled at x with the column included, weighted with Cx
-       from the operating point. The load's noise ratio is printed.
-     - ``noise`` bench (``az_uv``, ``amp_uv``, ``cx_ff``, ``load_ratio``)
+       from an AC measurement at x.
+     - ``noise`` bench (``az_uv``, ``amp_uv``, ``cx_ff``)
    * - 7
      - In autozero (CL 1.8 pF) the phase margin could fall to 51 to 55 degrees.
      - minor
@@ -124,8 +127,11 @@ column names the bench or test that now covers each case.
      - The wiring between the drawn core cells is in no netlist, so a 10 fF coupling from x to out
        would move the gain to 1.95 unseen.
      - serious
-     - Not built yet: the core is to be placed and routed as one cell and extracted as one.
-     - ``core_cell`` on the pending list
+     - The core (OTA, tracking bias, capacitors and the four CDS switches) is drawn as one cell by
+       ``layout/core.py`` and extracted as one, and every column bench simulates its extraction.
+       The ota_out to out strap is the only wire of the core that is not drawn.
+     - ``core_gain`` row in ``signoff/core.toml``, DRC and LVS there; ``gain``, ``settle`` and
+       ``column`` rows on the extraction
    * - 18
      - The first-stage change of the OTA (PMOS cascodes over bleed sinks, a 1 uA mirror) multiplies
        any error of the sink current about eleven times in the mirror.
@@ -165,3 +171,109 @@ column names the bench or test that now covers each case.
      - A two-flop synchroniser on start, whose reset value reads as high.
      - ``tests/test_sequencer.py`` (timing of every output from pd release, start high through
        reset)
+   * - L1
+     - The wake figure compared a readout from power-down with the same readout awake, so the
+       amplify settling cancelled: 0.61 us at ss_cold, while out first stays within 0.5 mV of its
+       own final value 1.48 us after pd release.
+     - serious
+     - ``settle_us`` is the time from pd release until out stays within 0.5 mV of its own final
+       value. The old comparison is printed as ``match_us`` and judged by the project row
+       ``wake_match``, so the later of the two is held to 2 us.
+     - ``wake`` bench at every corner; ``tests/test_measure.py`` (waveform pairs whose two times
+       differ, in both orders)
+   * - L2
+     - The bias reference's noise reached the column through the sink gate at full bandwidth,
+       38% of the noise power (194 of 335 uV at ff_hot).
+     - serious
+     - ``colload`` holds the sink gate on 0.30 pF of cap_cmim from the fall of park, through an lv
+       PMOS with its well on vdd, with the pd clamp on the held gate.
+     - ``noise`` bench at every corner; project row ``hold_reference_settled`` (reference within
+       1% at the fall of park)
+   * - L3
+     - The noise bench added the two phases as independent, though flicker is about a third of the
+       power and is the same in both samples well below 1/T.
+     - serious
+     - Each spectrum is weighted by 2 sin^2(pi f T) below 1/(2T) and 1 above, T = 1.1 us, in
+       ``benches/measure.py``. The unweighted sum is printed beside it. The row is met (third
+       attempt, see the design notes).
+     - ``noise`` bench; ``tests/test_noise.py`` (flat and 1/f spectra, T off by 2, missing or
+       garbled spectrum)
+   * - L4
+     - At ss_cold the settle error is a few microvolts, which signoff read as a value without its
+       unit prefix, so that corner gave no figure.
+     - minor
+     - The settle bench lists ``error_mv`` as printed.
+     - ``settle`` bench at ss_cold
+   * - L5
+     - The gm/ID tables' fT left out the gate overlaps, 1.7 times too high at L 0.26 um.
+     - minor
+     - fT from cgg plus cgsol and cgdol; the mirror comment corrected to 180 MHz.
+     - ``tests/test_gmid.py``
+   * - L6
+     - Figures computed in deck language (ota gain, the loop and noise operating-point checks, the
+       noise weighting) had no known-answer tests.
+     - minor
+     - The ota gain, both operating-point guards and the noise weighting moved into
+       ``benches/measure.py``. The block benches' figures and the noise deck's Cx arithmetic are
+       still in deck language.
+     - ``tests/test_measure.py``, ``tests/test_noise.py``; the rest is ``deck_measure_tests`` on
+       the pending list
+   * - L7
+     - With vpix ramped in 20 ns while vdd is at 0 V, both level shifters stopped at mid-level and
+       drew 95 uA from vpix at tt, 162 uA at ff_hot.
+     - minor
+     - An hv NMOS on the latch's follow side, gated from its inverted side, settles it with out
+       low and carries no standing current.
+     - project row ``lshv_powerup_current`` (``lshv_powerup`` bench, at most 1 uA)
+   * - L8
+     - pd rising while the pixel reset and sel are still on lets the column park fight the selected
+       follower, which the sequencer's reset in the middle of a row would do.
+     - minor
+     - Not built yet: the column bench row with the sequencer reset during the pixel reset pulse.
+     - ``sequencer_bench`` on the pending list
+   * - P1
+     - The open-column decks hold park low, so the held sink gate has no DC path and gmin sets the
+       sink to a few nA.
+     - serious
+     - A 1 MH choke joins the held gate to its diode at DC. The sink is guarded within 10% of its
+       own reference, and the reference within 0.5 to 2 times 5 uA, because the constant-gm bias
+       gives 3.6 uA at ss_cold and 6.8 uA at ff_hot.
+     - ``noise`` bench at every corner (no figure otherwise)
+   * - P2
+     - Device probes stop working on the core's flat extraction, and an ngspice error voids the run.
+     - serious
+     - The loop and noise decks guard the OTA from labelled nets (``ota_guard``), take Cx from an AC
+       measurement at x, and place the core themselves so that signoff maps the probes. Device
+       checks stay in the schematic loop bench.
+     - ``loop``, ``noise`` and ``loop_schematic`` benches; ``tests/test_measure.py``
+   * - P3
+     - A kind analog configuration must include locked limits.
+     - serious
+     - ``signoff/core.toml`` includes the locked ``signoff/core.limits.toml``.
+     - ``signoff run signoff/core.toml``
+   * - P4
+     - An NMOS hold switch never closes on a gate at 0.81 V at ss_cold, and a lone PMOS cannot
+       clamp the gate below its threshold.
+     - serious
+     - lv PMOS with its well on vdd, the pd clamp on the held gate, 0.30 pF.
+     - ``settle`` and ``wake`` at ss_cold and ss_hot; ``colload`` bench
+   * - P5
+     - An ideal source on the photodiode grounds the follower's gate in the noise deck.
+     - serious
+     - The node is held through a 1 pS controlled conductance and floats on 10 fF.
+     - ``noise`` bench
+   * - P6
+     - ``settle_us`` could not fail alone, and ``match_us`` had no limit.
+     - minor
+     - The project row ``wake_match`` holds ``match_us`` to 2 us beside ``wake_time``.
+     - ``wake`` bench
+   * - P7
+     - The ota_out to out join is in no layout.
+     - minor
+     - The two pins sit side by side, 0.6 um apart, and the README states the strap.
+     - README
+   * - P8
+     - M11 (one 0.4 um finger) cannot match M12 (one 2.4 um finger).
+     - minor
+     - M12 is drawn as six 0.4 um fingers beside M11, in the same orientation.
+     - LVS of ``signoff/core.toml`` (M12 with ng 6)
