@@ -23,12 +23,13 @@ included.
  photodiode - pixel3t --col--||--x----||---f------o/o------------+
               |          2 Cu   |    Cu     |                    |
            colload              |           +--o/o-- vref        |
-              ^ iref            |              S_ref (az)        |
-              |       vcm -o/o--+ S_park (park)                  |
+           (held gate)          |              S_ref (az)        |
+              ^ iref  vcm -o/o--+ S_park (park)                  |
               |                 +--(-)                           |
-              |                      ota ----------- out --------+-- next stage, 0.5 pF
+              |                      ota -- ota_out | out -------+-- next stage, 0.5 pF
  pd -> bias --+-- vbp --->  vcm --(+)  ^ vg12
                   vbp ---> trackbias --+
+ |<------------- core (drawn): ota, trackbias, cdscap, four switches ------------->|
  sequencer (SystemVerilog, in d_cosim): pd park rst sel az_early az amp valid
 ```
 
@@ -36,7 +37,9 @@ included.
 
 The sequencer runs at 20 MHz. A rising edge of start begins one row. pd falls, the bias and the
 column load start, sel rises, and the OTA sits in unity feedback (S_az and S_ref closed) while
-park holds x at vcm for the first 0.4 us. The column settles to the pixel's signal level, az_early
+park holds x at vcm for the first 0.4 us. While park is high the column sink's gate follows its
+diode, and when park falls it is held on a MIM capacitor for the rest of the row, so the bias
+reference's noise is the same in both samples and cancels. The column settles to the pixel's signal level, az_early
 opens at 0.8 us and az at 0.85 us (bottom-plate sampling), amp closes S_fb at 0.9 us, the pixel is
 reset from 0.95 to 1.15 us, and valid rises at 1.9 us with
 
@@ -63,49 +66,95 @@ valid.
 
 ## Results
 
-Figures from `signoff run signoff/lemcds.toml` on this revision, on the schematic netlists of
-all nine leaf cells (no layout is drawn yet), worst over the corners tt, ss_cold (ss, 0 C,
-1.08 V, vpix 3.0 V), ss_hot (ss, 70 C, 1.08 V, 3.0 V) and ff_hot (ff, 70 C, 1.32 V, 3.6 V),
-with ten or thirty mismatch samples at tt where the row asks. Noise is an estimate from `.noise`.
+Figures from `signoff run signoff/lemcds.toml` and `signoff run signoff/core.toml` on this
+revision, worst over the corners tt, ss_cold (ss, 0 C, 1.08 V, vpix 3.0 V), ss_hot (ss, 70 C,
+1.08 V, 3.0 V) and ff_hot (ff, 70 C, 1.32 V, 3.6 V), with ten or thirty mismatch samples at tt
+where the row asks. Every bench that holds the CDS core simulates the extraction of its drawn
+layout (capacitance only), and the other blocks their schematic netlists: the settle, loop, wake,
+noise, gain, power, column, offset and linearity rows come from the extracted core, and
+`loop_schematic`, `ota` and the block benches from schematics. Noise is an estimate from `.noise`.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Settling error 1 us after amplify, 250 mV step, from power-down | at most 0.5 mV | 0.334 mV | ff_hot | met |
-| Settling error over mismatch (10 samples) | at most 0.5 mV | 0.053 mV | tt | met |
-| Loop phase margin, autozero and amplify | at least 55 deg | 61.8 deg | ss_cold, autozero | met |
-| Closed-loop bandwidth, amplify | at least 3 MHz | 4.48 MHz | ss_hot | met |
-| OTA open-loop DC gain, out 0.30 and 0.80 V | at least 70 dB | 73.0 dB | ff_hot | met |
-| Wake-up to an output settled within 0.5 mV | at most 2 us | 0.61 us | ss_cold | met |
-| Bias start-up to 1% | at most 2 us | 0.44 us | ss_hot | met |
-| Input-referred column noise (.noise estimate) | at most 250 uV | 335 uV | ff_hot | **missed**, pending |
-| CDS gain | 1.96 to 2.04 | 1.9991 | ff_hot | met |
-| CDS gain over mismatch (10 samples) | 1.96 to 2.04 | 1.9987 | tt | met |
-| Active power, both supplies | at most 160 uW | 65.6 uW | tt | met |
-| Power-down current, both supplies | at most 1 uA | 0.046 uA | ff_hot | met |
-| Whole column, reset, exposure and readout, with the sequencer in d_cosim | 1.96 to 2.04 | 1.9836 | ff_hot | met (1.9885 at tt) |
-| Summing node x from the first wake on (project row) | at least -10 mV | 125 mV | ff_hot | met |
-| Linearity, 0 to 250 mV (stretch) | at most 0.5 mV | 0.004 mV | ff_hot | met |
-| Offset sigma after CDS (stretch, 30 samples) | at most 1 mV | 0.024 mV | tt | met |
-| Model agreement, sequencer bench, reset test, flow | | | | not built, pending |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Settling error 1 us after amplify, 250 mV step, from power-down | at most 0.5 mV | 0.222 mV | ff_hot | extracted core | met |
+| Settling error over mismatch (10 samples) | at most 0.5 mV | 0.036 mV | tt | extracted core | met |
+| Loop phase margin, autozero and amplify | at least 55 deg | 61.4 deg | ff_hot, autozero | extracted core | met |
+| Loop phase margin, schematic with estimated wire loads | at least 55 deg | 63.8 deg | ff_hot, autozero | schematic | met |
+| Closed-loop bandwidth, amplify | at least 3 MHz | 4.34 MHz | ss_hot | extracted core | met |
+| OTA open-loop DC gain, out 0.30 and 0.80 V | at least 70 dB | 73.5 dB | ff_hot | schematic | met |
+| Wake-up to an output settled within 0.5 mV of its final value | at most 2 us | 1.50 us | ss_hot | extracted core | met |
+| Wake-up to an output matching the awake readout (project row) | at most 2 us | 0.61 us | ss_cold | extracted core | met |
+| Bias start-up to 1% | at most 2 us | 0.44 us | ss_hot | extracted core | met |
+| Input-referred column noise, CDS-weighted (.noise estimate) | at most 250 uV | 242 uV | ff_hot | extracted core | met |
+| CDS gain | 1.96 to 2.04 | 1.9951 | ff_hot | extracted core | met |
+| CDS gain over mismatch (10 samples) | 1.96 to 2.04 | 1.9956 | tt | extracted core | met |
+| CDS gain of the core alone (`signoff/core.toml`) | 1.96 to 2.04 | 1.9952 | ff_hot | extracted core | met |
+| Active power, both supplies | at most 160 uW | 66.5 uW | tt | extracted core | met |
+| Power-down current, both supplies | at most 1 uA | 0.046 uA | ff_hot | extracted core | met |
+| Whole column, reset, exposure and readout, with the sequencer in d_cosim | 1.96 to 2.04 | 1.9864 | ff_hot | extracted core | met (1.9901 at tt) |
+| Summing node x from the first wake on (project row) | at least -10 mV | 127 mV | ff_hot | extracted core | met |
+| Sink reference settled at the fall of park (project row) | at most 1% | 0.66% | ff_hot | schematic | met |
+| vpix current of the level shifters with vdd at 0 V after a 20 ns vpix ramp (project row) | at most 1 uA | 0.00012 uA | ff_hot | schematic | met |
+| Substrate tie distance, LU.b (project row, `layout/rules.py`) | at most 20 um | 6.0 um | | layout | met |
+| Wide-line spacing violations (project row, `layout/rules.py`) | 0 | 0 | | layout | met |
+| Linearity, 0 to 250 mV (stretch) | at most 0.5 mV | 0.0035 mV | ff_hot | extracted core | met |
+| Offset sigma after CDS (stretch, 30 samples) | at most 1 mV | 0.028 mV | tt | extracted core | met |
+| Model agreement, sequencer bench, reset test, flow | | | | | not built, pending |
 
-The planted start-up fault (`tests/faults/bias_startup_open.patch`) is caught by the signoff run.
-At vpix 3.6 V the hv gates of the pixel see 3.62 V (`column` bench, ff_hot), above the process
-specification's 3.3 V maximum gate voltage for sg13_hv devices. Everything not met yet is listed
-in `signoff/pending`, which CI prints.
+The core passes the kit's DRC with no error and matches its schematic in LVS (`signoff run
+signoff/core.toml`, 15684 um2). The noise figure weights each phase's spectrum by the CDS
+difference transfer, 2 sin^2(pi f T) below 1/(2T) and 1 above, with T = 1.1 us from the fall of
+az_early to valid; the unweighted sum (284 uV at ff_hot) is printed beside it. The planted
+start-up fault (`tests/faults/bias_startup_open.patch`) is caught by the signoff run at tt,
+ss_cold and ss_hot. At ff_hot the beta multiplier starts from leakage in time and the slip does no
+harm. The planted layout fault (`tests/faults/core_pair_swapped.patch`) is caught by LVS. At
+vpix 3.6 V the hv gates of the pixel see 3.62 V (`column` bench, ff_hot), above the process
+specification's 3.3 V maximum gate voltage for sg13_hv devices. The column sink's held gate keeps
+the settle row for 32 us after the fall of park at ff_hot. Each block's shortest bench has run
+once, outside CI, at the crossings (ss, 0 C, 1.08 V with vpix 3.6 V; ff, 70 C, 1.08 V with vpix
+3.0 V; ss with bcs passives; ff with wcs passives), and every block met its rows there (design
+notes). Everything not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Netlists
 
 Every leaf is a hand-written subcircuit in cells/, with the reason for each device's size beside
 it (`make sizing` holds the biased devices against the gm/ID tables). The cells leave as, ad, ps
 and pd at zero, so the kit's MOS subcircuits compute the junction areas from w and ng. Nets longer
-than about 20 um carry the kit's cparasitic as an estimated wire load. The CDS switches are
-sg13_lv transmission gates: `tgate` for S_az, S_ref and S_fb, and `tgate_x`, with a 0.5 um PMOS,
-for S_park, which only passes vcm and whose charge injection the loop removes.
+than about 20 um outside the core carry the kit's cparasitic as an estimated wire load. The cells
+of the drawn core carry none, because its extraction supplies them, and their estimates stand in
+`benches/include/core_wire_loads.spice`, which only the schematic loop bench includes. The CDS
+switches are sg13_lv transmission gates: `tgate` for S_az, S_ref and S_fb, and `tgate_x`, with a
+0.5 um PMOS, for S_park, which only passes vcm and whose charge injection the loop removes.
+
+## Layout
+
+`cells/core.spice` (subcircuit `core`) holds one `ota`, one `trackbias`, one `cdscap` and the
+four CDS switches, with the ports `col x out ota_out vcm vref vbp pd park az_early az amp vdd
+vss`. `layout/core.py`, one klayout.db script, places the kit's PCells and draws every route of
+the core into `build/layout/core.gds` (`make layout`, never committed):
+
+- the input pair in one common-centroid row (A B B A with dummies, two fingers a unit round their
+  own drains, tail on the outer sources), and x reaching its gates on Metal2 with no run beside
+  out, ota_out or f;
+- the mirror, the bleed sinks (A B A C B A B) and the cascodes interdigitated, every row ending in
+  dummies and tied to its well or the substrate along its length;
+- M10 beside M6 and M11 beside M12 (six 0.4 um fingers) in one row, with the same orientation
+  and finger width;
+- the capacitor row D A B A D with every top plate (TopMetal1) on x, Cc beside it, and the four
+  switches in one row below.
+
+The ota_out and out pins sit side by side on the core's right edge, 0.6 um apart. The strap
+that joins them in `lemcds_cds` is the only wire of the core that is not drawn. Inner nets that
+the benches read (f, vg12, and the OTA's n1, n2, f1, f2, tail and nz, labelled `xota/n1` and so
+on) are labelled in the top cell. `doc/figures/core_layout.png` is drawn from the GDS by
+`layout/plot.py`.
 
 ## Sign-off
 
 The project needs the machine's `signoff` command, which judges the benches against the locked
-limits in `signoff/lemcds.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS`
+limits in `signoff/lemcds.limits.toml` (the whole column, kind models) and
+`signoff/core.limits.toml` (the drawn core alone, kind analog, with its DRC, LVS and the
+`core_gain` row). Its last line is the verdict, and only `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that all that failed is on the pending list, and
 `SIGNOFF FAIL` means that something failed that is not.
 
@@ -115,7 +164,8 @@ means signed off. `SIGNOFF OPEN` means that all that failed is on the pending li
     make column    # the whole column at typical, with the sequencer in d_cosim, and its figures
 
 `make gmid` writes the gm/ID tables under build/gmid, `make sizing` holds the drawn widths against
-them, and `make figures` draws the gm/ID curves in doc/figures (generated files, committed).
+them, `make layout` draws the core, and `make figures` draws the gm/ID curves and the layout in
+doc/figures (generated files, committed).
 `bash .ci/run` installs what the project uses and runs `make check`. On a clean clone with an
 empty HOME it took 156 to 222 s of wall time on an 8-core machine.
 
@@ -126,8 +176,9 @@ empty HOME it took 156 to 222 s of wall time on an 8-core machine.
 | cells/ | leaf cells, one hand-written subcircuit a file |
 | column/ | `lemcds_cds` and `lemcds_column`, with open-loop variants for the loop and noise benches |
 | gmid/ | gm/ID sweep deck, table writer, sizing lookup and check, figure script |
+| layout/ | the core's klayout.db script, the project's own rule measurements, layout figure script |
 | rtl/ | sequencer and its d_cosim wrapper |
 | benches/ | specification benches, block benches, shared bench netlists, `measure.py` |
 | tb/, tests/ | start-handshake testbench, pytest tests, planted faults |
-| signoff/ | configuration, locked limits copy, pending list |
+| signoff/ | configurations, locked limits copies, pending list |
 | doc/ | design review, design notes, figures |
