@@ -150,8 +150,8 @@ def read_levels(path):
         name = match.group(1).lower()
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
-        name = name.split(".")[-1]
-        name = re.sub(r"^x[a-z0-9]*_", "", name)
+        if "." in name:
+            name = re.sub(r"^x[a-z0-9]*_", "", name.split(".")[-1])
         if name.startswith("o_"):
             name = name[2:]
         try:
@@ -547,6 +547,30 @@ def load_guard(load):
         raise Guard(f"photodiode {load['diode_error'] * 1e3:.2f} mV off its level")
 
 
+CX_FREQUENCY = 10e6      # Hz, where the noise deck probes x
+CX_AGREEMENT = 1e-3      # share, deck's Cx against this one
+
+
+def cx_from_probe(probe, frequency=CX_FREQUENCY):
+    """Cx and Cu in F from the noise deck's AC probe: 1 A into x and into a lone unit capacitor,
+    with v(col)/v(x) and v(f)/v(x). The current into x charges Cx, the two Cin units across
+    x - col and the Cf unit across x - f."""
+    missing = [name for name in ("x_re", "x_im", "col_re", "col_im", "f_re", "f_im", "unit_re", "unit_im")
+               if name not in probe]
+    if missing:
+        raise ValueError(f"Cx probe lacks {missing}")
+    omega = 2 * np.pi * frequency
+    v_x = complex(probe["x_re"], probe["x_im"])
+    v_unit = complex(probe["unit_re"], probe["unit_im"])
+    if v_x == 0 or v_unit == 0:
+        raise ValueError("Cx probe holds a zero phasor")
+    ratio_col = complex(probe["col_re"], probe["col_im"])
+    ratio_f = complex(probe["f_re"], probe["f_im"])
+    unit = (1 / v_unit).imag / omega
+    cx = (1 / v_x).imag / omega - (2 * unit * (1 - ratio_col) + unit * (1 - ratio_f)).real
+    return cx, unit
+
+
 def noise(folder, vdd, interval=CDS_INTERVAL):
     """Column-referred noise from the autozero and amplify spectra of the noise deck, weighted by
     the CDS transfer and unweighted. The autozero spectrum is already referred to the column, the
@@ -555,6 +579,10 @@ def noise(folder, vdd, interval=CDS_INTERVAL):
     cx = read_levels(folder / "cx.txt")
     if "cx_ff" not in cx:
         raise ValueError("cx.txt lacks cx_ff")
+    # The deck weighted its autozero output with its own Cx, so both must agree.
+    probed, _ = cx_from_probe(read_levels(folder / "cx_probe.txt"))
+    if abs(probed * 1e15 - cx["cx_ff"]) > CX_AGREEMENT * abs(probed * 1e15):
+        raise ValueError(f"the deck's Cx of {cx['cx_ff']:.3f} fF differs from {probed * 1e15:.3f} fF from its probe")
     if not CX_RANGE[0] < cx["cx_ff"] < CX_RANGE[1]:
         raise Guard(f"Cx of {cx['cx_ff']:.1f} fF outside {CX_RANGE[0]:g} to {CX_RANGE[1]:g} fF")
     figures = {}

@@ -75,6 +75,16 @@ let weight = 1.5 + cx / (2 * unit)
 let cx_ff = cx * 1e15
 let unit_ff = unit * 1e15
 print cx_ff unit_ff > cx.txt
+* measure.py repeats the arithmetic from the probe's phasors and refuses a Cx that differs
+let x_re = real(v(o_x))
+let x_im = imag(v(o_x))
+let col_re = real(ratio_col)
+let col_im = imag(ratio_col)
+let f_re = real(ratio_f)
+let f_im = imag(ratio_f)
+let unit_re = real(v(o_unit))
+let unit_im = imag(v(o_unit))
+print x_re x_im col_re col_im f_re f_im unit_re unit_im > cx_probe.txt
 set weight = $&weight
 alter @Eq_x[gain] = $weight
 

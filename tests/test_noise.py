@@ -114,6 +114,20 @@ def write_bench(folder, az_density=100e-9, amp_density=200e-9, sink=5.0e-6, refe
             f"sink_current = {sink:.10e}\nreference_current = {reference:.10e}\n"
             f"diode_error = {diode_error:.10e}\n")
     (folder / "cx.txt").write_text(f"cx_ff = {cx_ff:.6e}\nunit_ff = 6.0e+02\n")
+    write_cx_probe(folder / "cx_probe.txt", cx_ff * 1e-15)
+
+
+def write_cx_probe(path, cx, unit=0.6e-12, ratio_col=0.1 + 0.02j, ratio_f=0.05 - 0.01j, frequency=10e6):
+    """The phasors of 1 A into x, which sees Cx, two Cin units to col and the Cf unit to f, and of
+    1 A into a lone unit capacitor with 1 GOhm across it."""
+    omega = 2j * np.pi * frequency
+    v_x = 1 / (omega * (cx + 2 * unit * (1 - ratio_col) + unit * (1 - ratio_f)))
+    v_unit = 1 / (1e-9 + omega * unit)
+    values = {"x": v_x, "col": ratio_col, "f": ratio_f, "unit": v_unit}
+    lines = []
+    for name, value in values.items():
+        lines += [f"{name}_re = {complex(value).real:.12e}", f"{name}_im = {complex(value).imag:.12e}"]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def test_noise_bench_known_terms(tmp_path):
@@ -137,7 +151,7 @@ def test_noise_bench_phases_not_swapped(tmp_path):
 
 
 def test_noise_bench_missing_and_garbled(tmp_path):
-    for name in ("noise_az.dat", "noise_amp.dat", "op_amp.txt", "load_az.txt", "cx.txt"):
+    for name in ("noise_az.dat", "noise_amp.dat", "op_amp.txt", "load_az.txt", "cx.txt", "cx_probe.txt"):
         write_bench(tmp_path)
         (tmp_path / name).unlink()
         with pytest.raises(FileNotFoundError):
@@ -179,3 +193,34 @@ def test_command_line_noise(tmp_path):
     assert float(figures["column_uv"]) == pytest.approx(math.hypot(100e-9, 100e-9) * weighted, rel=1e-5)
     (tmp_path / "noise_az.dat").unlink()
     assert subprocess.run(command, capture_output=True, text=True).returncode != 0
+
+
+# CX FROM THE AC PROBE
+
+def test_cx_from_probe_known(tmp_path):
+    for cx in (41e-15, 82e-15):
+        write_cx_probe(tmp_path / "probe.txt", cx)
+        found, unit = measure.cx_from_probe(measure.read_levels(tmp_path / "probe.txt"))
+        assert found == pytest.approx(cx, rel=1e-6)
+        assert unit == pytest.approx(0.6e-12, rel=1e-6)
+
+
+def test_cx_from_probe_col_and_f_not_swapped(tmp_path):
+    # Cin is two units and Cf one, so exchanging the two ratios moves Cx
+    write_cx_probe(tmp_path / "probe.txt", 41e-15, ratio_col=0.3, ratio_f=0.0)
+    levels = measure.read_levels(tmp_path / "probe.txt")
+    swapped = dict(levels, col_re=levels["f_re"], f_re=levels["col_re"])
+    assert measure.cx_from_probe(levels)[0] == pytest.approx(41e-15, rel=1e-6)
+    assert measure.cx_from_probe(swapped)[0] == pytest.approx(41e-15 - 0.3 * 0.6e-12, rel=1e-6)
+
+
+def test_cx_from_probe_missing_value():
+    with pytest.raises(ValueError):
+        measure.cx_from_probe({"x_re": 0.0, "x_im": -1.0})
+
+
+def test_noise_bench_refuses_a_deck_cx_that_differs(tmp_path):
+    write_bench(tmp_path, cx_ff=39.0)
+    (tmp_path / "cx.txt").write_text("cx_ff = 7.8e+01\nunit_ff = 6.0e+02\n")
+    with pytest.raises(ValueError):
+        measure.noise(tmp_path, 1.2)
