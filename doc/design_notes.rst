@@ -144,7 +144,8 @@ Held column sink gate
 The ``colload`` block bench wakes the bias cell and the load with the sequencer's timing (pd falls,
 park falls 0.4 us later) and a pixel on the column line. It prints the reference current at the
 fall of park against its final value, which the new project row ``hold_reference_settled`` holds
-to 1%.
+to 1%. The iref_settle_pct column below was read on the park edge's glitch, which a later change
+of the measurement removed (see "Reference current at the fall of park").
 
 .. list-table:: ``colload`` bench
    :header-rows: 1
@@ -659,3 +660,47 @@ Switch row drawn at the wrong height
   drawn at the origin, where the error cannot show.
 - Fix: the switch takes both offsets. The scratch script now draws the block at (0, 0) and at
   (13.7, 46) um and compares every layer after the shift.
+
+Block bench figures in Python
+-----------------------------
+No design failure was met. Every block bench passes its guards at tt and ff_hot before and after
+the move. Two findings concern the measurements themselves.
+
+Rounded meas results
+~~~~~~~~~~~~~~~~~~~~
+
+- Seen: figures built from ``meas`` results differ from the Python ones in the fourth or fifth
+  digit (``lshv`` rise_ns 0.661 against 0.66121, ``colload`` col_slope_uv_per_us -3.25 against
+  -3.0211 at ff_hot, ``pixel`` col_settle_us 0.13939 against 0.13932 at ff_hot).
+- Cause: ngspice stores a ``meas`` result with seven significant digits (a ``find`` of
+  1.234567891 reads back 1.234568). A time near 1 us keeps 1 ps, a column level near 1.75 V keeps
+  1 uV. The 4 us slopes of ``colload`` are quantized to 0.25 uV/us, and the pixel's rounded
+  col_final shifts its 50 uV settling band by up to 1%. With col_final and t_rst_end rounded the
+  same way, the Python code gives the old 0.139393 us exactly.
+- Fix: the Python figures read the waveforms at full precision.
+
+Other differences of the old computation:
+
+- ``bias_us`` took the last sample outside the 1% band, up to one time step (1 ns) early. The
+  Python figure interpolates the entry into the band, as ``wake.bias_us`` in measure.py does.
+- ``meas avg`` is not the trapezoid rule over its window. On a piecewise-linear ramp whose mean
+  over 0.25 to 0.95 us is 0.921, it gave 0.941 with the window end moved to the next sample.
+  The Python averages use ``measure.average``. Only ``pixel.pd_vpix_na`` moved in its fifth digit.
+- The bias deck printed pd_na even when the unit current failed its window. The Python guard now
+  withholds every figure, pd_na included. The trackbias deck printed the amplify-phase figures
+  when only the autozero case failed its checks, and now prints none.
+
+Reference current at the fall of park
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: ``colload.iref_settle_pct`` moved from 0.65787 to 0.66141 at ff_hot, although the
+  reference current is settled.
+- Cause: the figure samples the reference at the crossing of park through vdd/2, which lies on
+  the switching glitch of the park edge. The current dips by 4.2% within 0.2 ns of the crossing,
+  so the 0.45 ps rounding of t_park moves the figure by 0.0035 percentage points. One nanosecond before the
+  edge, the reference is within 0.001% of its final value. The 0.61 to 0.66% that the row reads is
+  the glitch, not the settling, and depends on where the time steps fall.
+- Fix: the reference is read 5 ns before the crossing, before the edge starts. The row then reads
+  2e-7 to 2e-6% over the four corners (``colload`` bench, schematic). In that bench the reference
+  is within 0.14% of its final value 0.1 us after pd release and within 0.012% after 0.2 us at
+  ss_hot.

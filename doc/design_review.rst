@@ -213,11 +213,10 @@ bench (cases L1 to L8), and the plan's changes after it were reviewed by reading
      - Figures computed in deck language (ota gain, the loop and noise operating-point checks, the
        noise weighting) had no known-answer tests.
      - minor
-     - The ota gain, both operating-point guards and the noise weighting moved into
-       ``benches/measure.py``. The block benches' figures and the noise deck's Cx arithmetic are
-       still in deck language.
-     - ``tests/test_measure.py``, ``tests/test_noise.py``; the rest is ``deck_measure_tests`` on
-       the pending list
+     - The ota gain, both operating-point guards, the noise weighting and a repeat of the noise
+       deck's Cx moved into ``benches/measure.py``, and the block benches' figures into
+       ``benches/blocks/figures.py``. The decks only write waveforms and levels.
+     - ``tests/test_measure.py``, ``tests/test_noise.py``, ``tests/test_block_figures.py``
    * - L7
      - With vpix ramped in 20 ns while vdd is at 0 V, both level shifters stopped at mid-level and
        drew 95 uA from vpix at tt, 162 uA at ff_hot.

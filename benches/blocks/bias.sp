@@ -27,38 +27,10 @@ Xwiref iref 0 cparasitic c=20f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save vbp i(Vunit) i(Viref) i(Vddbias)
 tran 1n 11.01u
-
-* FINAL VALUES
-* Taken from the vectors, not .meas, so that no figure prints ahead of the check below.
-let release = 1u
-let i_unit = i(Vunit)
-let last = length(time) - 1
-let i_final = i_unit[last]
-let iref_final = i(Viref)[last]
-let supply_final = i(Vddbias)[last]
-let vbp_final = v(vbp)[last]
-let asleep = (time gt 0.5u) * (time lt 0.95u)
-let supply_pd = mean(i(Vddbias) * asleep) / mean(asleep)
-
-* SETTLING WINDOW
-* The last sample outside 1% gives the settling time, and the run must end settled.
-let outside = abs(i_unit - i_final) gt 0.01 * abs(i_final)
-let last_outside = vecmax(time * outside)
-let i_unit_ua = 1e6 * i_final
-if i_unit_ua gt 0.5 & i_unit_ua lt 2 & last_outside lt 10u & time[last] gt 10.9u
-  let bias_us = (last_outside - release) / 1e-6
-  let core_ua = 1e6 * (abs(supply_final) - abs(iref_final))
-  let iref_ua = 1e6 * iref_final
-  let vbp = vbp_final
-  echo "bias_us = $&bias_us"
-  echo "core_ua = $&core_ua"
-  echo "i_unit_ua = $&i_unit_ua"
-  echo "iref_ua = $&iref_ua"
-  echo "vbp = $&vbp"
-end
-let pd_na = 1e9 * abs(supply_pd)
-echo "pd_na = $&pd_na"
+wrdata bias.dat v(vbp) i(Vunit) i(Viref) i(Vddbias)
 .endc
 .end

@@ -35,43 +35,12 @@ Xline col 0 column_line
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * The floating diode would drain through the default gmin and move the column.
 option gmin=1e-15
-save vdd col park iref xload.hold viref#branch vsink#branch
+save col park iref xload.hold viref#branch vsink#branch
 tran 0.5n 9u
-let vdd_level = vdd[0]
-
-* REFERENCE AT THE FALL OF PARK
-meas tran t_park when v(park)=0.5*vdd_level fall=1
-meas tran iref_park find viref#branch at=t_park
-meas tran iref_final find viref#branch at=8.9u
-meas tran diode_final find v(iref) at=8.9u
-let t_held = t_park + 0.1u
-meas tran hold_start find v(xload.hold) at=t_held
-
-* HOLD OVER 4 US
-meas tran hold_early find v(xload.hold) at=4.9u
-meas tran hold_late find v(xload.hold) at=8.9u
-meas tran col_early find v(col) at=4.9u
-meas tran col_late find v(col) at=8.9u
-meas tran sink_final find vsink#branch at=8.9u
-
-* Print only for a column that woke with its held sink within 10% of the reference. The
-* reference itself spreads from about 3.6 to 6.8 uA over the corners, with rppd and temperature.
-let sink_ratio = abs(sink_final / iref_final)
-if (col_late > 0.3) & (sink_ratio > 0.9) & (sink_ratio < 1.1) & (t_park > 1.3u)
-  let iref_settle_pct = abs(iref_park - iref_final) / abs(iref_final) * 100
-  let gate_error_mv = (hold_start - diode_final) * 1e3
-  let hold_slope_uv_per_us = (hold_late - hold_early) / 4 * 1e6
-  let col_slope_uv_per_us = (col_late - col_early) / 4 * 1e6
-  let sink_ua = abs(sink_final) * 1e6
-  let iref_ua = abs(iref_final) * 1e6
-  echo "iref_settle_pct = $&iref_settle_pct"
-  echo "gate_error_mv = $&gate_error_mv"
-  echo "hold_slope_uv_per_us = $&hold_slope_uv_per_us"
-  echo "col_slope_uv_per_us = $&col_slope_uv_per_us"
-  echo "sink_ua = $&sink_ua"
-  echo "iref_ua = $&iref_ua"
-end
+wrdata colload.dat v(col) v(park) v(iref) v(xload.hold) viref#branch vsink#branch
 .endc
 .end

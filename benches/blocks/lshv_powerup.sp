@@ -27,54 +27,14 @@ Xwire_select sel_hv 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save rst_hv sel_hv vpix vdd vvpix#branch
-set good = 1
+set wr_singlescale
+set wr_vecnames
+save rst_hv sel_hv vvpix#branch
 foreach ramp 20n 100n
   alterparam t_ramp = $ramp
   reset
   tran 0.1n 6u
-  let vpix_level = vpix[length(vpix) - 1]
-  let good = $good
-
-  * CURRENT WITH VDD ABSENT
-  meas tran i_vpix avg vvpix#branch from=1.5u to=2.9u
-  meas tran rst_absent max v(rst_hv) from=1.5u to=2.9u
-  meas tran sel_absent max v(sel_hv) from=1.5u to=2.9u
-
-  * BOTH SHIFTERS ONCE VDD HAS ARRIVED
-  meas tran rst_high find v(rst_hv) at=4.9u
-  meas tran sel_high find v(sel_hv) at=4.9u
-  meas tran rst_low find v(rst_hv) at=5.9u
-  meas tran sel_low find v(sel_hv) at=5.9u
-  if (rst_high < vpix_level - 0.05) | (sel_high < vpix_level - 0.05) | (rst_low > 0.05) | (sel_low > 0.05)
-    let good = 0
-  end
-  let absent = max(rst_absent, sel_absent)
-  if absent > 0.05
-    let good = 0
-  end
-
-  * Each run opens a new plot, so the figures are kept as shell variables.
-  let current = abs(i_vpix) * 1e6
-  strcmp fast $ramp 20n
-  if $fast = 0
-    set ipix_ua = $&current
-    set out_absent_v = $&absent
-  else
-    set ipix_slow_ua = $&current
-    set out_absent_slow_v = $&absent
-  end
-  set good = $&good
-end
-
-* Print nothing unless both outputs stayed low without vdd and switched once it arrived.
-if $good = 1
-  echo "ipix_ua = $ipix_ua"
-  echo "out_absent_v = $out_absent_v"
-  echo "ipix_slow_ua = $ipix_slow_ua"
-  echo "out_absent_slow_v = $out_absent_slow_v"
-else
-  echo "a shifter was not low without vdd or did not switch once vdd arrived, no figure"
+  wrdata lshv_powerup_{$ramp}.dat v(rst_hv) v(sel_hv) vvpix#branch
 end
 .endc
 .end

@@ -21,27 +21,16 @@ Vd2 d2 0 0.85
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save a i(Vab) i(Vd1) i(Vd2) i(Vddoff)
 
 * ON-RESISTANCE
 dc Va 0.25 0.85 0.005
-let r_kohm = 1m / abs(i(Vab)) / 1e3
-let r_max_kohm = vecmax(r_kohm)
-let r_vcm_kohm = r_kohm[10]
-let vcm_point = v(a)[10]
-if length(r_kohm) = 121 & abs(vcm_point - 0.30) lt 1e-6
-  echo "r_max_kohm = $&r_max_kohm"
-  echo "r_vcm_kohm = $&r_vcm_kohm"
-end
+wrdata tgate_on.dat v(a) i(Vab)
 
 * OFF LEAKAGE
 op
-let i_off_na = 1e9 * abs(i(Vd1))
-if abs(i(Vd2)) gt abs(i(Vd1))
-  let i_off_na = 1e9 * abs(i(Vd2))
-end
-let i_supply_off_na = 1e9 * abs(i(Vddoff)) / 2
-echo "i_off_na = $&i_off_na"
-echo "i_supply_off_na = $&i_supply_off_na"
+print i(Vd1) i(Vd2) i(Vddoff) > tgate_off.txt
 .endc
 .end

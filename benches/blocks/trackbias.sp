@@ -35,92 +35,37 @@ Vdrive drive 0 dc 0 ac 1
 
 .control
 set num_threads=1
-let phase_margin = vector(2) * 0
-let good = vector(2) * 0
-let index = 0
+set wr_singlescale
+set wr_vecnames
+save out inn vg12 cmsource
 foreach load 0.85p 1.8p
   alterparam cload=$load
   reset
   op
 
-* SATURATION CHECK
-  let saturated = 1
+* OPERATING POINT
+  let gm6 = @n.xota.xm6.nsg13_lv_nmos[gm]
+  let g12 = @n.xota.xm12.nsg13_lv_nmos[gds]
+  let m9_vdsat = abs(@n.xtb.xm9.nsg13_lv_pmos[vdss])
+  print v(out) v(cmsource) v(vg12) gm6 g12 m9_vdsat > trackbias_op_{$load}.txt
   foreach device xm1a xm1b xm2a xm2b xm5 xm7 xm13 xm14 xm18
     let vds = abs(@n.xota.{$device}.nsg13_lv_pmos[vds])
     let vdss = abs(@n.xota.{$device}.nsg13_lv_pmos[vdss])
-    if vds le vdss
-      let saturated = 0
-    end
+    echo "$device $&vds $&vdss" >> trackbias_devices_{$load}.txt
   end
   foreach device xm3a xm3b xm4a xm4b xm6 xm15 xm16 xm17
     let vds = @n.xota.{$device}.nsg13_lv_nmos[vds]
     let vdss = @n.xota.{$device}.nsg13_lv_nmos[vdss]
-    if vds le vdss
-      let saturated = 0
-    end
-  end
-  let settled = abs(v(out) - v(cmsource)) lt 5m
-  let good[index] = saturated & settled
-
-* BIAS FIGURES
-  if index eq 0
-    let vg12 = v(vg12)
-    let margin = v(vdd) - vg12 - abs(@n.xtb.xm9.nsg13_lv_pmos[vdss])
-    let gm6 = @n.xota.xm6.nsg13_lv_nmos[gm]
-    let g12 = @n.xota.xm12.nsg13_lv_nmos[gds]
-    let gm6_us = gm6 * 1e6
-    let g12_us = g12 * 1e6
-    let cc = 1.5p
-    let zero = 1 / (2 * pi * cc * (1 / g12 - 1 / gm6))
-    let ratio_amp = zero / (gm6 / (2 * pi * 0.85p))
-    let ratio_az = zero / (gm6 / (2 * pi * 1.8p))
-    set vg12_text = $&vg12
-    set margin_text = $&margin
-    set gm6_text = $&gm6_us
-    set g12_text = $&g12_us
-    set amp_text = $&ratio_amp
-    set az_text = $&ratio_az
+    echo "$device $&vds $&vdss" >> trackbias_devices_{$load}.txt
   end
 
 * LOOP GAIN
   ac dec 40 1 1g
-  let loop = -v(out) / v(inn)
-  let magnitude = mag(loop)
-  let phase = cph(loop) * 180 / pi
-  let count = length(magnitude)
-  let k = 1
-  let found = 0
-  while k lt count
-    if found eq 0
-      if magnitude[k] lt 1
-        let fraction = (1 - magnitude[k - 1]) / (magnitude[k] - magnitude[k - 1])
-        let crossing = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
-        let phase_margin[index] = 180 + crossing
-        let found = 1
-      end
-    end
-    let k = k + 1
-  end
-  if found eq 0
-    let good[index] = 0
-  end
-  let index = index + 1
-end
-
-* REPORT
-if good[0]
-  echo "vg12 = $vg12_text"
-  echo "margin_v = $margin_text"
-  echo "gm6_us = $gm6_text"
-  echo "g12_us = $g12_text"
-  echo "zp_ratio_amp = $amp_text"
-  echo "zp_ratio_az = $az_text"
-  let pm = phase_margin[0]
-  echo "pm_amp_deg = $&pm"
-end
-if good[1]
-  let pm = phase_margin[1]
-  echo "pm_az_deg = $&pm"
+  let out_re = real(v(out))
+  let out_im = imag(v(out))
+  let inn_re = real(v(inn))
+  let inn_im = imag(v(inn))
+  wrdata trackbias_{$load}.dat out_re out_im inn_re inn_im
 end
 .endc
 .end

@@ -93,7 +93,7 @@ noise, gain, power, column, offset and linearity rows come from the extracted co
 | Power-down current, both supplies | at most 1 uA | 0.046 uA | ff_hot | extracted core | met |
 | Whole column, reset, exposure and readout, with the sequencer in d_cosim | 1.96 to 2.04 | 1.9864 | ff_hot | extracted core | met (1.9901 at tt) |
 | Summing node x from the first wake on (project row) | at least -10 mV | 127 mV | ff_hot | extracted core | met |
-| Sink reference settled at the fall of park (project row) | at most 1% | 0.66% | ff_hot | schematic | met |
+| Sink reference settled at the fall of park (project row) | at most 1% | 2e-6% | ss_hot | schematic | met |
 | vpix current of the level shifters with vdd at 0 V after a 20 ns vpix ramp (project row) | at most 1 uA | 0.00012 uA | ff_hot | schematic | met |
 | Substrate tie distance, LU.b (project row, `layout/rules.py`) | at most 20 um | 6.0 um | | layout | met |
 | Wide-line spacing violations (project row, `layout/rules.py`) | 0 | 0 | | layout | met |
