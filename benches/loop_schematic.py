@@ -63,14 +63,7 @@ def main():
     if run.returncode != 0 or errors:
         print(f"ngspice failed (exit {run.returncode}): {errors[:3]}")
         return 1
-    try:
-        figures = measure.loop(folder, vdd, devices=True)
-    except measure.Guard as guard:
-        print(f"guard: {guard}; no figure printed")
-        return 0
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report(lambda: measure.loop(folder, vdd, devices=True))
 
 
 if __name__ == "__main__":

@@ -600,6 +600,19 @@ def noise(folder, vdd, interval=CDS_INTERVAL):
     return figures
 
 
+def report(compute):
+    """Print the figures that compute() returns, or the guard that stopped it. A guard is no
+    error: the bench prints no figure, and its row fails as not measured."""
+    try:
+        figures = compute()
+    except Guard as guard:
+        print(f"guard: {guard}; no figure printed")
+        return 0
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["settle", "gain", "wake", "column", "power", "loop",
@@ -614,41 +627,40 @@ def main(argv=None):
         parser.error("no core supply: give --vdd or set SIGNOFF_VDD")
     folder = Path(args.folder)
     columns = ["time", "pd", "az_early", "amp", "col", "out"]
-    try:
-        if args.bench == "loop":
-            figures = loop(folder, args.vdd, args.devices)
-        elif args.bench == "ota":
-            figures = ota_gain(folder)
-        elif args.bench == "noise":
-            figures = noise(folder, args.vdd)
-        elif args.bench == "offset":
-            figures = offset(read_table(folder / "offset.dat", columns), args.vdd / 2)
-        elif args.bench == "linearity":
-            files = [folder / f"linearity_{flash}.dat" for flash in LINEARITY_FLASHES]
-            figures = linearity([read_table(path, columns) for path in files], args.vdd / 2)
-        elif args.bench == "settle":
-            figures = settle(read_table(folder / "settle.dat", columns), args.vdd / 2)
-        elif args.bench == "gain":
-            files = [folder / "gain_small.dat", folder / "gain_large.dat"]
-            figures = gain([read_table(path, columns) for path in files], args.vdd / 2)
-        elif args.bench == "power":
-            if args.vpix is None:
-                parser.error("no pixel supply: give --vpix or set SIGNOFF_VPIX")
-            table = read_table(folder / "power.dat", ["time", "pd", "valid", "idd", "ipix"])
-            figures = power(table, args.vdd, float(args.vpix))
-        elif args.bench == "column":
-            names = ["time", "az_early", "valid", "col", "out", "vref", "x", "rst_hv", "sel_hv"]
-            figures = column(read_table(folder / "column.dat", names), args.vdd / 2)
-        else:
-            asleep = read_table(folder / "wake_asleep.dat", columns + ["ibias"])
-            awake = read_table(folder / "wake_awake.dat", columns)
-            figures = wake(asleep, awake, args.vdd / 2, args.bias_design)
-    except Guard as guard:
-        print(f"guard: {guard}; no figure printed")
-        return 0
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    if args.bench == "power" and args.vpix is None:
+        parser.error("no pixel supply: give --vpix or set SIGNOFF_VPIX")
+    return report(lambda: figures_of(args, folder, columns))
+
+
+def figures_of(args, folder, columns):
+    """The figures of the bench that the command line names."""
+    if args.bench == "loop":
+        figures = loop(folder, args.vdd, args.devices)
+    elif args.bench == "ota":
+        figures = ota_gain(folder)
+    elif args.bench == "noise":
+        figures = noise(folder, args.vdd)
+    elif args.bench == "offset":
+        figures = offset(read_table(folder / "offset.dat", columns), args.vdd / 2)
+    elif args.bench == "linearity":
+        files = [folder / f"linearity_{flash}.dat" for flash in LINEARITY_FLASHES]
+        figures = linearity([read_table(path, columns) for path in files], args.vdd / 2)
+    elif args.bench == "settle":
+        figures = settle(read_table(folder / "settle.dat", columns), args.vdd / 2)
+    elif args.bench == "gain":
+        files = [folder / "gain_small.dat", folder / "gain_large.dat"]
+        figures = gain([read_table(path, columns) for path in files], args.vdd / 2)
+    elif args.bench == "power":
+        table = read_table(folder / "power.dat", ["time", "pd", "valid", "idd", "ipix"])
+        figures = power(table, args.vdd, float(args.vpix))
+    elif args.bench == "column":
+        names = ["time", "az_early", "valid", "col", "out", "vref", "x", "rst_hv", "sel_hv"]
+        figures = column(read_table(folder / "column.dat", names), args.vdd / 2)
+    else:
+        asleep = read_table(folder / "wake_asleep.dat", columns + ["ibias"])
+        awake = read_table(folder / "wake_awake.dat", columns)
+        figures = wake(asleep, awake, args.vdd / 2, args.bias_design)
+    return figures
 
 
 if __name__ == "__main__":

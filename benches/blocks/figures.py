@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import (Guard, average, crossing, crossings, device_guard, read_levels, read_table,  # noqa: E402
-                     settled_after, value_at)
+                     report, settled_after, value_at)
 
 
 def peak(time, wave, start, stop):
@@ -326,14 +326,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.vdd is None or args.vpix is None:
         parser.error("no supplies: give --vdd and --vpix or set SIGNOFF_VDD and SIGNOFF_VPIX")
-    try:
-        figures = BENCHES[args.bench](Path(args.folder), float(args.vdd), float(args.vpix))
-    except Guard as guard:
-        print(f"guard: {guard}; no figure printed")
-        return 0
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda: BENCHES[args.bench](Path(args.folder), float(args.vdd), float(args.vpix)))
 
 
 if __name__ == "__main__":
