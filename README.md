@@ -167,7 +167,7 @@ means signed off. `SIGNOFF OPEN` means that all that failed is on the pending li
 them, `make layout` draws the core, and `make figures` draws the gm/ID curves and the layout in
 doc/figures (generated files, committed).
 `bash .ci/run` installs what the project uses and runs `make check`. On a clean clone with an
-empty HOME it took 156 to 222 s of wall time on an 8-core machine.
+empty HOME it took 311 and 325 s of wall time in two runs on an 8-core machine.
 
 ## Repository
 
