@@ -332,7 +332,11 @@ def power(table, vdd, vpix):
 
 X_FLOOR = -0.010         # V, lowest the summing node may go
 WAKE_TO_SAMPLE = 0.8e-6  # s, pd release to the fall of az_early
-NORMAL_ROWS = (1, 3)     # rows 2 and 4 of the column bench; row 3 is over-range
+ROWS = 6                 # rows of the column bench
+NORMAL_ROWS = (1, 3, 5)  # rows 2, 4 and 6; row 1 resets the pixel, row 3 is over-range
+RESET_ROW = 4            # row 5, cut by the sequencer's reset during the pixel reset pulse
+UNDISTURBED_ROW = 3      # row 4, the same exposure as row 6 with no reset before it
+NEXT_ROW = 5             # row 6, the first after the reset
 
 
 def worst_gain(gains):
@@ -340,30 +344,60 @@ def worst_gain(gains):
     return max(gains, key=lambda value: abs(value - GAIN))
 
 
-def column(table, half_vdd):
-    """Gain of the whole column over its normal rows, (vref - out) / (V_rst - V_sig) at valid."""
+def column(table, half_vdd, half_vpix):
+    """Gain of the whole column over its normal rows, (vref - out) / (V_rst - V_sig) at valid, and
+    the row after a sequencer reset: its reading against the undisturbed row's gain, and how long
+    the pixel reset was off before sel fell."""
     time = table["time"]
     samples = crossings(time, table["az_early"], half_vdd, rising=False)
     valids = crossings(time, table["valid"], half_vdd, rising=True)
-    if len(samples) != 4 or len(valids) != 4:
-        raise Guard(f"{len(samples)} samples and {len(valids)} valid edges, not 4 rows")
-    gains = []
+    if len(samples) != ROWS:
+        raise Guard(f"{len(samples)} samples, not {ROWS} rows")
+    row_valids = []
+    for row, sample in enumerate(samples):
+        end = samples[row + 1] if row + 1 < ROWS else time[-1]
+        row_valids.append([instant for instant in valids if sample < instant < end])
+    for row, found in enumerate(row_valids):
+        expected = 0 if row == RESET_ROW else 1
+        if len(found) != expected:
+            raise Guard(f"row {row + 1}: {len(found)} valid edges, not {expected}")
+
+    levels = {}
     for row in NORMAL_ROWS:
-        v_sig = value_at(time, table["col"], samples[row])
-        v_rst = value_at(time, table["col"], valids[row])
+        sample, valid = samples[row], row_valids[row][0]
+        v_sig = value_at(time, table["col"], sample)
+        v_rst = value_at(time, table["col"], valid)
         if v_rst - v_sig < 0.02:
             raise Guard(f"row {row + 1}: column step {(v_rst - v_sig) * 1e3:.1f} mV, the flash did nothing")
-        out = value_at(time, table["out"], valids[row])
-        vref = value_at(time, table["vref"], valids[row])
-        gains.append((vref - out) / (v_rst - v_sig))
+        read = value_at(time, table["vref"], valid) - value_at(time, table["out"], valid)
+        levels[row] = {"step": v_rst - v_sig, "read": read, "gain": read / (v_rst - v_sig)}
+    gains = [levels[row]["gain"] for row in NORMAL_ROWS]
+
     # from the first wake on; the run before it starts from zero
     awake = time >= samples[0] - WAKE_TO_SAMPLE
     x_min = float(table["x"][awake].min())
     if x_min < X_FLOOR:
         raise Guard(f"summing node x fell to {x_min * 1e3:.1f} mV")
+
+    # SEQUENCER RESET
+    resets = [instant for instant in crossings(time, table["rst_n"], half_vdd, rising=False) if instant > samples[0]]
+    if len(resets) != 1 or not samples[RESET_ROW] < resets[0] < samples[NEXT_ROW]:
+        raise Guard(f"{len(resets)} sequencer resets, not one in row {RESET_ROW + 1}")
+    reset = resets[0]
+    if value_at(time, table["rst_hv"], reset) < half_vpix:
+        raise Guard("the sequencer reset missed the pixel reset pulse")
+    undisturbed, following = levels[UNDISTURBED_ROW], levels[NEXT_ROW]
+    reading_error = following["read"] - undisturbed["gain"] * following["step"]
+
+    # The pixel reset must be off before sel falls and pd parks the column.
+    reset_fall = crossing(time, table["rst_hv"], half_vpix, rising=False, after=samples[RESET_ROW])
+    unselected = crossing(time, table["sel_hv"], half_vpix, rising=False, after=samples[RESET_ROW])
+
     figures = {"cycle_gain": worst_gain(gains)}
-    figures.update({f"cycle_gain_row{row + 1}": value for row, value in zip(NORMAL_ROWS, gains)})
+    figures.update({f"cycle_gain_row{row + 1}": levels[row]["gain"] for row in NORMAL_ROWS})
     figures["x_min_mv"] = x_min * 1e3
+    figures["reset_row_error_mv"] = abs(reading_error) * 1e3
+    figures["reset_order_ns"] = (unselected - reset_fall) * 1e9
     figures["hv_gate_max_v"] = float(max(table["rst_hv"].max(), table["sel_hv"].max()))
     return figures
 
@@ -627,7 +661,7 @@ def main(argv=None):
         parser.error("no core supply: give --vdd or set SIGNOFF_VDD")
     folder = Path(args.folder)
     columns = ["time", "pd", "az_early", "amp", "col", "out"]
-    if args.bench == "power" and args.vpix is None:
+    if args.bench in ("power", "column") and args.vpix is None:
         parser.error("no pixel supply: give --vpix or set SIGNOFF_VPIX")
     return report(lambda: figures_of(args, folder, columns))
 
@@ -654,8 +688,8 @@ def figures_of(args, folder, columns):
         table = read_table(folder / "power.dat", ["time", "pd", "valid", "idd", "ipix"])
         figures = power(table, args.vdd, float(args.vpix))
     elif args.bench == "column":
-        names = ["time", "az_early", "valid", "col", "out", "vref", "x", "rst_hv", "sel_hv"]
-        figures = column(read_table(folder / "column.dat", names), args.vdd / 2)
+        names = ["time", "rst_n", "az_early", "valid", "col", "out", "vref", "x", "rst_hv", "sel_hv"]
+        figures = column(read_table(folder / "column.dat", names), args.vdd / 2, float(args.vpix) / 2)
     else:
         asleep = read_table(folder / "wake_asleep.dat", columns + ["ibias"])
         awake = read_table(folder / "wake_awake.dat", columns)

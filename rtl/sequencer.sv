@@ -54,18 +54,36 @@ module sequencer #(
     endcase
   end
 
+  // RESET ORDER
+  // rst and valid fall as soon as rst_n is asserted, and no row can begin. The state and the other
+  // outputs are reset through a synchroniser two to three clocks later, so the pixel reset is off
+  // before sel falls and pd parks the column, whatever the delays of the buffers and level
+  // shifters. A park that pulls the column down under a selected pixel still in reset couples
+  // its photodiode into the next frame.
+  logic [1:0] reset_sync;
+  logic reset_seen;
+
+  assign reset_seen = reset_sync[1];
+
+  // verilator lint_off SYNCASYNCNET
+  always_ff @(posedge clk) reset_sync <= {reset_sync[0], !rst_n};
+  // verilator lint_on SYNCASYNCNET
+
   // STATE AND TICK COUNTER
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state      <= SLEEP;
-      tick       <= '0;
-      start_seen <= 1'b0;
+  always_ff @(posedge clk) begin
+    if (reset_seen) begin
+      state <= SLEEP;
+      tick  <= '0;
     end else begin
       state <= next_state;
       tick  <= state == ROW ? tick + 6'd1 : '0;
-      if (begin_row) start_seen <= 1'b0;
-      else if (!start_level && state != ROW) start_seen <= 1'b1;
     end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) start_seen <= 1'b0;
+    else if (begin_row) start_seen <= 1'b0;
+    else if (!start_level && state != ROW) start_seen <= 1'b1;
   end
 
   // OUTPUT REGISTERS
@@ -74,14 +92,22 @@ module sequencer #(
   // lets go of it; only then do S_az and S_park pull out and x to vcm.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      rst   <= 1'b0;
+      valid <= 1'b0;
+    end else begin
+      rst   <= next_state == ROW && state == ROW && tick >= 6'(AMP_TICK) && tick < 6'(AMP_TICK + RST_TICKS);
+      valid <= next_state == HOLD;
+    end
+  end
+
+  always_ff @(posedge clk) begin
+    if (reset_seen) begin
       pd       <= 1'b1;
       park     <= 1'b1;
-      rst      <= 1'b0;
       sel      <= 1'b0;
       az_early <= 1'b1;
       az       <= 1'b1;
       amp      <= 1'b0;
-      valid    <= 1'b0;
     end else begin
       case (next_state)
         SLEEP: begin
@@ -91,9 +117,7 @@ module sequencer #(
           sel      <= 1'b0;
           az_early <= 1'b1;
           az       <= 1'b1;
-          rst      <= 1'b0;
           amp      <= 1'b0;
-          valid    <= 1'b0;
         end
         ROW: begin
           pd       <= 1'b0;
@@ -102,8 +126,6 @@ module sequencer #(
           az_early <= state != ROW || tick < 6'(SAMPLE_TICK - 1);
           az       <= state != ROW || tick < 6'(SAMPLE_TICK);
           amp      <= state == ROW && tick >= 6'(AMP_TICK - 1);
-          rst      <= state == ROW && tick >= 6'(AMP_TICK) && tick < 6'(AMP_TICK + RST_TICKS);
-          valid    <= 1'b0;
         end
         default: begin
           pd       <= 1'b0;
@@ -112,8 +134,6 @@ module sequencer #(
           az_early <= 1'b0;
           az       <= 1'b0;
           amp      <= 1'b1;
-          rst      <= 1'b0;
-          valid    <= next_state == HOLD;
         end
       endcase
     end

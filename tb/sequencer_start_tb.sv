@@ -23,7 +23,7 @@ module sequencer_start_tb;
   realtime pd_fall, valid_fall;
   always @(negedge pd) pd_fall = $realtime;
   always @(negedge valid) valid_fall = $realtime;
-  always @(posedge az_early) if (valid_fall > pd_fall && $realtime - valid_fall < 49.0) begin
+  always @(posedge az_early) if (pd_fall > 0 && valid_fall > pd_fall && $realtime - valid_fall < 49.0) begin
     $display("FAIL az_early rose %0.1f ns after valid fell", $realtime - valid_fall);
     failures++;
   end

@@ -244,69 +244,124 @@ def test_command_line_missing_file_fails(tmp_path):
 
 # COLUMN
 
-def column_table(gains=(2.0, 2.0), steps=(0.12, 0.12), x_dip=None):
-    """Four rows of 2 us each; rows 2 and 4 read steps with the given gains."""
-    time = np.linspace(0, 20e-6, 40001)
+VPIX = 3.3
+ROW_STARTS = [1e-6, 6e-6, 11e-6, 16e-6, 21e-6, 26e-6]
+
+
+def column_table(gains=(2.0, 2.0, 2.0), steps=(0.12, 0.12, 0.10), x_dip=None, reset_at=1.15e-6, order=120e-9):
+    """Six rows of 5 us. Rows 2, 4 and 6 read steps with the given gains, row 3 is over-range, and
+    the sequencer reset cuts row 5 at reset_at after its start. The pixel reset falls 2 ns after
+    the reset and sel `order` after the pixel reset."""
+    time = np.linspace(0, 30e-6, 60001)
     az_early = np.zeros_like(time)
     valid = np.zeros_like(time)
+    rst_hv = np.zeros_like(time)
+    sel_hv = np.zeros_like(time)
+    rst_n = np.full_like(time, VDD)
     col = np.full_like(time, 1.6)
     out = np.full_like(time, measure.VREF)
-    starts = [1e-6, 6e-6, 11e-6, 16e-6]
-    row_steps = [0.0, steps[0], 0.9, steps[1]]
-    row_gains = [2.0, gains[0], 2.0, gains[1]]
-    for start, step, gain in zip(starts, row_steps, row_gains):
+    row_steps = [0.0, steps[0], 0.9, steps[1], 0.0, steps[2]]
+    row_gains = [2.0, gains[0], 2.0, gains[1], 2.0, gains[2]]
+    reset = ROW_STARTS[4] + reset_at
+    for row, (start, step, gain) in enumerate(zip(ROW_STARTS, row_steps, row_gains)):
+        end = start + 2.0e-6
         az_early[(time >= start) & (time < start + 0.8e-6)] = VDD
+        if row == 4:
+            reset_fall = min(reset, start + 1.25e-6) + 2e-9
+            rst_hv[(time >= start + 1.05e-6) & (time < reset_fall)] = VPIX
+            sel_hv[(time >= start) & (time < reset_fall + order)] = VPIX
+            rst_n[(time >= reset) & (time < reset + 2e-6)] = 0.0
+            continue
         valid[(time >= start + 1.9e-6) & (time < start + 1.95e-6)] = VDD
+        rst_hv[(time >= start + 1.05e-6) & (time < start + 1.25e-6)] = VPIX
+        sel_hv[(time >= start) & (time < end)] = VPIX
         window = (time >= start) & (time < start + 4e-6)
         col[window & (time < start + 1.0e-6)] = 1.6 - step
         out[window & (time >= start + 1.0e-6)] = max(measure.VREF - gain * step, 0.0)
     x = np.full_like(time, 0.3)
     if x_dip is not None:
         x[13000] = x_dip  # inside row 2
-    return {"time": time, "az_early": az_early, "valid": valid, "col": col, "out": out,
-            "vref": np.full_like(time, measure.VREF), "x": x,
-            "rst_hv": np.full_like(time, 3.3), "sel_hv": np.full_like(time, 3.0)}
+    return {"time": time, "rst_n": rst_n, "az_early": az_early, "valid": valid, "col": col, "out": out,
+            "vref": np.full_like(time, measure.VREF), "x": x, "rst_hv": rst_hv, "sel_hv": sel_hv}
+
+
+def column_figures(table):
+    return measure.column(table, VDD / 2, VPIX / 2)
 
 
 def test_column_known_gain():
-    figures = measure.column(column_table(gains=(2.01, 1.99)), VDD / 2)
+    figures = column_figures(column_table(gains=(2.01, 1.99, 1.98)))
     assert figures["cycle_gain_row2"] == pytest.approx(2.01, abs=1e-4)
     assert figures["cycle_gain_row4"] == pytest.approx(1.99, abs=1e-4)
+    assert figures["cycle_gain_row6"] == pytest.approx(1.98, abs=1e-4)
     assert figures["hv_gate_max_v"] == pytest.approx(3.3)
 
 
 def test_column_worst_row_both_orders():
-    assert measure.column(column_table(gains=(2.0, 1.95)), VDD / 2)["cycle_gain"] == pytest.approx(1.95, abs=1e-4)
-    assert measure.column(column_table(gains=(1.95, 2.0)), VDD / 2)["cycle_gain"] == pytest.approx(1.95, abs=1e-4)
-    assert measure.column(column_table(gains=(2.03, 1.98)), VDD / 2)["cycle_gain"] == pytest.approx(2.03, abs=1e-4)
-    assert measure.column(column_table(gains=(1.98, 2.03)), VDD / 2)["cycle_gain"] == pytest.approx(2.03, abs=1e-4)
+    assert column_figures(column_table(gains=(2.0, 2.0, 1.95)))["cycle_gain"] == pytest.approx(1.95, abs=1e-4)
+    assert column_figures(column_table(gains=(1.95, 2.0, 2.0)))["cycle_gain"] == pytest.approx(1.95, abs=1e-4)
+    assert column_figures(column_table(gains=(2.03, 1.98, 2.0)))["cycle_gain"] == pytest.approx(2.03, abs=1e-4)
+    assert column_figures(column_table(gains=(1.98, 2.0, 2.03)))["cycle_gain"] == pytest.approx(2.03, abs=1e-4)
 
 
 def test_column_gain_of_one_is_caught():
-    figures = measure.column(column_table(gains=(1.0, 2.0)), VDD / 2)
+    figures = column_figures(column_table(gains=(1.0, 2.0, 2.0)))
     assert figures["cycle_gain"] == pytest.approx(1.0, abs=1e-4)
 
 
 def test_column_x_below_ground_prints_nothing():
     with pytest.raises(measure.Guard):
-        measure.column(column_table(x_dip=-0.3), VDD / 2)
+        column_figures(column_table(x_dip=-0.3))
 
 
 def test_column_start_from_zero_is_ignored():
     table = column_table()
     table["x"][table["time"] < 0.1e-6] = -0.2
-    assert measure.column(table, VDD / 2)["x_min_mv"] == pytest.approx(300.0)
+    assert column_figures(table)["x_min_mv"] == pytest.approx(300.0)
     # a dip inside the first row still counts
     table["x"][(table["time"] > 1.2e-6) & (table["time"] < 1.22e-6)] = -0.2
     with pytest.raises(measure.Guard):
-        measure.column(table, VDD / 2)
+        column_figures(table)
 
 
 def test_column_missing_row_prints_nothing():
     table = column_table()
-    table["valid"][table["time"] > 15e-6] = 0.0
+    table["valid"][table["time"] > 25e-6] = 0.0
     with pytest.raises(measure.Guard):
-        measure.column(table, VDD / 2)
+        column_figures(table)
+
+
+def test_column_row_after_reset_read_against_undisturbed_gain():
+    # row 6 reads its 100 mV step with gain 1.99 where row 4 read with 2.0: 1 mV off
+    figures = column_figures(column_table(gains=(2.0, 2.0, 1.99)))
+    assert figures["reset_row_error_mv"] == pytest.approx(1.0, abs=1e-3)
+    figures = column_figures(column_table(gains=(2.0, 1.99, 2.0)))
+    assert figures["reset_row_error_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert column_figures(column_table())["reset_row_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_column_reset_order():
+    assert column_figures(column_table(order=120e-9))["reset_order_ns"] == pytest.approx(120.0, abs=1.0)
+    # sel falling before the pixel reset is a negative order
+    assert column_figures(column_table(order=-3e-9))["reset_order_ns"] == pytest.approx(-3.0, abs=1.0)
+
+
+def test_column_reset_outside_pixel_reset_prints_nothing():
+    with pytest.raises(measure.Guard):
+        column_figures(column_table(reset_at=1.5e-6))
+
+
+def test_column_without_reset_prints_nothing():
+    table = column_table()
+    table["rst_n"][:] = VDD
+    with pytest.raises(measure.Guard):
+        column_figures(table)
+
+
+def test_column_command_needs_pixel_supply(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "column", "--folder", str(tmp_path),
+                             "--vdd", "1.2"], capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert result.returncode != 0
 
 
 def test_read_table_node_names(tmp_path):
