@@ -64,5 +64,32 @@ check: tests sizing signoff
 column: all
 	signoff sim signoff/lemcds.toml column --corner tt
 
+# SEQUENCER THROUGH THE STOCK OPENROAD FLOW
+# Runs in build/flow and prints the figures of the flow bench.
+.PHONY: flow
+flow:
+	$(PYTHON) flow/sequencer_flow.py
+
+# SEQUENCER TESTBENCH AND RESET TEST
+# Both run in Icarus in build/logic and print the figures of the logic bench.
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py --folder build/logic
+
+# COLUMN MODEL
+# The model bench writes each corner's parameter file in its run folder, which every signoff run
+# empties first, so the sweep and the tt copy both run the bench themselves.
+MODEL_CONFIG ?= signoff/lemcds.toml
+MODEL_RUNS ?= build/signoff/$(basename $(notdir $(MODEL_CONFIG))).sim.model/spec/model
+MODEL_JOBS ?= 2
+.PHONY: sweep model-params
+sweep:
+	signoff sim -j $(MODEL_JOBS) $(MODEL_CONFIG) model
+	$(PYTHON) model/model_sweep.py sweep --runs $(MODEL_RUNS) --work build/model_sweep --rst doc/model_sweep.rst --png doc/figures/model_linearity.png
+
+model-params:
+	signoff sim $(MODEL_CONFIG) model --corner tt
+	$(PYTHON) model/model_sweep.py params $(MODEL_RUNS)/tt/column_model.params model/params/tt.params
+
 clean:
 	rm -rf build
