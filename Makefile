@@ -91,5 +91,20 @@ model-params:
 	signoff sim $(MODEL_CONFIG) model --corner tt
 	$(PYTHON) model/model_sweep.py params $(MODEL_RUNS)/tt/column_model.params model/params/tt.params
 
+# NULLING RESISTOR OVER CORNERS
+# The built OTA, M12 with its gate on vdd and a fixed rppd on the schematic loop bench at every
+# corner, each from its own configuration under build/compensation, tabled in doc/compensation.rst.
+COMPENSATION_JOBS ?= 2
+.PHONY: compensation
+compensation:
+	$(PYTHON) benches/compensation.py run --jobs $(COMPENSATION_JOBS) --rst doc/compensation.rst
+
+# DATASHEET
+# Curves and the results table from the last signoff runs in build/signoff; the outputs are committed.
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) benches/plots.py --runs build/signoff/lemcds/spec --out doc/figures
+	$(PYTHON) benches/results_table.py
+
 clean:
 	rm -rf build

@@ -370,7 +370,7 @@ def column(table, half_vdd, half_vpix):
         if v_rst - v_sig < 0.02:
             raise Guard(f"row {row + 1}: column step {(v_rst - v_sig) * 1e3:.1f} mV, the flash did nothing")
         read = value_at(time, table["vref"], valid) - value_at(time, table["out"], valid)
-        levels[row] = {"step": v_rst - v_sig, "read": read, "gain": read / (v_rst - v_sig)}
+        levels[row] = {"v_sig": v_sig, "step": v_rst - v_sig, "read": read, "gain": read / (v_rst - v_sig)}
     gains = [levels[row]["gain"] for row in NORMAL_ROWS]
 
     # from the first wake on; the run before it starts from zero
@@ -398,6 +398,8 @@ def column(table, half_vdd, half_vpix):
     figures["x_min_mv"] = x_min * 1e3
     figures["reset_row_error_mv"] = abs(reading_error) * 1e3
     figures["reset_order_ns"] = (unselected - reset_fall) * 1e9
+    # the cut pixel reset leaves the next frame's signal level elsewhere
+    figures["reset_next_sig_shift_mv"] = (following["v_sig"] - undisturbed["v_sig"]) * 1e3
     figures["hv_gate_max_v"] = float(max(table["rst_hv"].max(), table["sel_hv"].max()))
     return figures
 

@@ -704,3 +704,52 @@ Reference current at the fall of park
   2e-7 to 2e-6% over the four corners (``colload`` bench, schematic). In that bench the reference
   is within 0.14% of its final value 0.1 us after pd release and within 0.012% after 0.2 us at
   ss_hot.
+
+Sequencer reset during the pixel reset pulse
+--------------------------------------------
+
+The ``column`` bench now runs six rows. The sequencer's rst_n falls in the middle of row 5's
+pixel reset pulse and rises 2 us later, and row 6 reads the same flash as row 4.
+
+- Seen: on the first sequencer, rst_n took rst, sel and pd to their sleep values on one edge.
+  The photodiode then ended within 0.2 mV of where the staged order below leaves it (scratch deck,
+  tt, extracted core), so the one-edge reset did no harm at tt. Nothing held the order, though:
+  pd reaches the column through a buffer and rst and sel through the level shifters, so a slower
+  shifter would let the park pull the column down under a pixel still in reset.
+- Fix: rst and valid fall as soon as rst_n is asserted. A flop set by rst_n stops the row on the
+  next clock edge, and the state and the other outputs reach sleep through a two-flop synchroniser
+  on the third edge. The new project row ``reset_order`` holds the time from the fall of the pixel
+  reset to the fall of sel to at least one clock (149.3 ns at every corner before the stop flop
+  was added).
+- Seen: the first synchronised version let the row run on for two clocks after rst_n, so az_early
+  and az could still fall and a row could even begin (sequencer testbench, reset 10 ns before the
+  fall of az_early). The stop flop above fixed it.
+- Seen: row 6's signal level was 12.7 mV below row 4's at tt, so it read 25 mV lower at out. The
+  pixel's soft reset is still rising at the end of the pulse (11 mV over its last 50 ns at tt), so
+  a cut pulse leaves the next frame's reset level lower. This is the input that the column sees,
+  and no reset order can restore it.
+- The new project row ``reset_next_row`` therefore reads row 6 against row 4's gain at row 6's
+  own column step. It gave 0.056, 0.063, 0.140 and 0.139 mV at tt, ss_cold, ss_hot and ff_hot,
+  with x at 126 mV or above. ``reset_next_sig_shift_mv`` prints the shift of the signal level.
+
+Planted fault in a block that moves the model
+---------------------------------------------
+
+- First choice: the bias's start-up pull-down (``Xstart``) drawn at l = 40 um instead of 4 um. The
+  bias block bench at ss_cold gave bias_us 0.64 us against 0.32 us. That moves the model's wake
+  delay, but stays far under the 2 us row, so no row would catch it.
+- Kept: the column load's hold switch with its gate on park instead of park_b. The sink gate then
+  follows the diode through the row, the bias reference's noise no longer cancels, and the noise
+  bench gave 309.6 uV at ff_hot (351.4 uV unweighted) against the row's 250 uV. The model's noise
+  parameter moves with it.
+
+Sequencer through the stock flow
+--------------------------------
+
+- Seen: ``report_worst_slack -corner slow`` stopped with STA-0562 in this OpenROAD, whose OpenSTA
+  names corners scenes.
+- Fix: the final-report hook (``flow/corners.tcl``) runs ``report_checks -path_delay max|min
+  -scenes NAME -format slack_only`` for each corner, and the parser takes the worst group, so
+  recovery and removal count as setup and hold.
+- The flow's own ``make drc`` (run once, outside the bench) lists only global density and fill
+  coverage, because the block has no metal fill. Nothing judges it.

@@ -228,8 +228,11 @@ bench (cases L1 to L8), and the plan's changes after it were reviewed by reading
      - pd rising while the pixel reset and sel are still on lets the column park fight the selected
        follower, which the sequencer's reset in the middle of a row would do.
      - minor
-     - Not built yet: the column bench row with the sequencer reset during the pixel reset pulse.
-     - ``sequencer_bench`` on the pending list
+     - rst_n takes rst and valid down at once, stops the row on the next edge, and takes sel, pd
+       and the other outputs down through a synchroniser on the third edge, so the pixel reset is
+       off before the park acts.
+     - ``column`` bench, sequencer reset in row 5's pixel reset pulse: project rows
+       ``reset_order`` and ``reset_next_row``, ``summing_node_floor``; ``tb/sequencer_tb.sv``
    * - P1
      - The open-column decks hold park low, so the held sink gate has no DC path and gmin sets the
        sink to a few nA.

@@ -65,6 +65,14 @@ module sequencer #(
 
   assign reset_seen = reset_sync[1];
 
+  // Set at once by rst_n, so the row stops on the next edge instead of running on until the
+  // synchroniser resets it.
+  logic reset_pending;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_pending <= 1'b1;
+    else reset_pending <= reset_sync[0] || reset_sync[1];
+  end
+
   // verilator lint_off SYNCASYNCNET
   always_ff @(posedge clk) reset_sync <= {reset_sync[0], !rst_n};
   // verilator lint_on SYNCASYNCNET
@@ -74,7 +82,7 @@ module sequencer #(
     if (reset_seen) begin
       state <= SLEEP;
       tick  <= '0;
-    end else begin
+    end else if (!reset_pending) begin
       state <= next_state;
       tick  <= state == ROW ? tick + 6'd1 : '0;
     end
@@ -108,7 +116,7 @@ module sequencer #(
       az_early <= 1'b1;
       az       <= 1'b1;
       amp      <= 1'b0;
-    end else begin
+    end else if (!reset_pending) begin
       case (next_state)
         SLEEP: begin
           // az_early and az stay closed in sleep, so out and x are parked at vcm

@@ -340,6 +340,13 @@ def test_column_row_after_reset_read_against_undisturbed_gain():
     assert column_figures(column_table())["reset_row_error_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_column_signal_level_after_reset():
+    # row 6 reads a 100 mV step from the same reset level as row 4's 120 mV, so its V_sig is 20 mV higher
+    assert column_figures(column_table())["reset_next_sig_shift_mv"] == pytest.approx(20.0, abs=1e-3)
+    assert column_figures(column_table(steps=(0.12, 0.10, 0.12)))["reset_next_sig_shift_mv"] == pytest.approx(
+        -20.0, abs=1e-3)
+
+
 def test_column_reset_order():
     assert column_figures(column_table(order=120e-9))["reset_order_ns"] == pytest.approx(120.0, abs=1.0)
     # sel falling before the pixel reset is a negative order

@@ -1,0 +1,240 @@
+lemcds column readout
+=====================
+
+lemcds reads one column of a 3T pixel array on IHP SG13G2 and sleeps between rows. A row takes
+1.9 us from power-down release to a valid output, and the output is settled to 0.5 mV within 1 us
+of the amplify phase. The column holds a 3T pixel on sg13_hv at the pixel supply vpix, an hv
+column current sink, a flip-around switched-capacitor CDS stage with a gain of 2 on cap_cmim, a
+constant-gm bias, and a row sequencer in SystemVerilog. Every analog block powers down between
+rows.
+
+Design
+------
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Block
+     - Circuit
+     - Role
+   * - pixel3t
+     - sg13_hv reset, source follower and row select
+     - photodiode reset and readout onto the column
+   * - lshv
+     - 1.2 V to vpix level shifter with a defined state while vdd is absent
+     - drives the pixel's reset and select gates
+   * - colload
+     - sg13_hv sink mirrored 1:1 from a 5 uA reference, its gate held on a 0.30 pF MIM capacitor
+       for the row
+     - column current; the held gate makes the reference's noise the same in both samples
+   * - bias
+     - beta multiplier on rppd with start-up and power-down
+     - vbp for the OTA and the 5 uA column reference
+   * - ota
+     - two-stage Miller OTA, PMOS input pair with cascodes and bleed sinks, Cc = 1.5 pF, nulling
+       NMOS M12 in triode
+     - CDS amplifier, 73 dB open-loop gain
+   * - trackbias
+     - replicas of M6 (M10) and M12 (M11) in a stack
+     - gate voltage vg12 of M12
+   * - cdscap
+     - Cin = 1.2 pF, Cf = 0.6 pF of cap_cmim in a D A B A D row
+     - CDS charge transfer with a gain of Cin/Cf = 2
+   * - core
+     - ota, trackbias, cdscap and four sg13_lv transmission gates, drawn as one cell
+     - the CDS stage, simulated from its extraction
+   * - sequencer
+     - synchronous state machine at 20 MHz
+     - phase signals for every row
+
+The OTA's series nulling resistor is an sg13_lv NMOS (M12) in triode whose gate comes from
+trackbias, a low-voltage replica of M6 and M12. M12's conductance therefore follows gm6 through
+current and width ratios, and the left-half-plane zero stays near the second pole over corners.
+``doc/compensation.rst`` compares it with the same M12 on vdd and with a fixed rppd resistor of the
+same conductance at tt, on the schematic loop bench (``make compensation``). Tracking keeps R12
+gm6 within 1.66 to 1.76 over the four corners, against 1.68 to 2.54 with the gate on vdd. A fixed
+rppd does about as well as tracking (1.57 to 1.69), because the constant-gm bias on rppd already
+makes 1/gm6 follow the kit's resistor. The phase-margin spread in autozero is 6.4 deg with
+tracking, 14.5 deg with the gate on vdd and 2.6 deg with rppd, and in amplify 3.8, 15.3 and
+7.8 deg. Every variant keeps at least 61 deg.
+
+The core (ota, trackbias, cdscap and the CDS switches) is drawn by ``layout/core.py``, with a
+common-centroid input pair, interdigitated mirrors and the capacitor row under x. Its area is
+given in the checks below.
+
+.. image:: figures/core_layout.png
+   :width: 60%
+
+Ports
+-----
+
+.. list-table:: Ports of ``lemcds_column``
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - core supply, 1.08 to 1.32 V
+   * - vpix
+     - supply
+     - pixel supply, 3.0 to 3.6 V
+   * - vcm
+     - input
+     - 0.30 V, OTA input level
+   * - vref
+     - input
+     - 0.80 V, dark output level
+   * - pd, park, rst, sel, az_early, az, amp
+     - input
+     - sequencer outputs, 1.2 V logic through sg13g2 buffers
+   * - out
+     - output
+     - CDS output, 0.30 to 0.80 V, into 0.5 pF
+   * - col
+     - inout
+     - column line, 1 pF of wire and 239 idle pixels in every bench
+   * - diode
+     - inout
+     - photodiode node of the selected pixel, where a bench attaches its photodiode model
+
+.. list-table:: Ports of ``sequencer``
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 20 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - a rising edge begins a row, held high it holds the output, through a two-flop synchroniser
+   * - pd, park, rst, sel, az_early, az, amp
+     - output
+     - phase signals of the column
+   * - valid
+     - output
+     - out is settled
+
+Operation
+---------
+
+Between rows pd is high, every analog block is off, the column is parked low, and S_az, S_ref and
+S_park hold x and out at vcm. A rising edge of start begins a row. The times below count from the
+fall of pd, one clock after the synchronised start edge.
+
+.. list-table:: Row timing
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Phase
+     - Time (us)
+     - What happens
+   * - wake
+     - 0
+     - pd falls. The bias starts, the column load turns on, sel rises, and the OTA is in unity
+       feedback while park holds x at vcm.
+   * - reset level
+     - 0.4
+     - park falls. The sink's gate is held for the row and the column settles to V_sig.
+   * - sample
+     - 0.8, 0.85
+     - az_early falls (x floats, bottom-plate sampling), then az.
+   * - amplify
+     - 0.9
+     - amp closes Cf from f to out.
+   * - pixel reset
+     - 0.95 to 1.15
+     - rst is high and the column rises to V_rst.
+   * - valid
+     - 1.9
+     - valid rises with out = vref + (Cin/Cf) (V_sig - V_rst).
+   * - release
+     - valid + 0.05
+     - With start low, valid falls, amp stays closed one more clock, then the column sleeps.
+
+A fall of start before valid lets the row finish with valid high for one clock. Start held high
+keeps the hold, and out then drifts by the leakage into x over Cf (the ``droop_uv_per_us`` model
+parameter below), so the next stage should sample at valid. A start pulse that rises during a row
+is ignored, and after reset a row needs start low first.
+
+rst_n takes rst and valid low at once and stops the row on the next clock edge. The other outputs
+reach their sleep values on the third rising clock edge, through a two-flop synchroniser, so the
+pixel reset is off before sel falls and pd parks the column. The ``column`` bench asserts reset in
+the middle of a pixel reset pulse and checks that order on transistors (``reset_order``) and that
+the next row reads right (``reset_next_row``). Note that a pixel whose reset pulse was cut short
+starts its next frame from a lower reset level (``reset_next_sig_shift_mv`` in the column bench
+table below), because the pixel's soft reset is still rising when the pulse ends. The column reads that frame correctly
+for the step it sees. In an array the next row belongs to another pixel.
+
+.. image:: figures/readout.png
+   :width: 80%
+
+Characteristics
+---------------
+
+Every figure is worst over the corners tt (27 C, 1.2 V, vpix 3.3 V), ss_cold (0 C, 1.08 V,
+3.0 V), ss_hot (70 C, 1.08 V, 3.0 V) and ff_hot (70 C, 1.32 V, 3.6 V), with the kit's wcs passives
+at ss and bcs at ff, and over ten or thirty fixed-seed mismatch samples at tt where a row asks.
+Each bench that holds the core simulates its extraction (capacitance only), with the other blocks
+from their schematics. The source column says which. signoff's own table labels every row of the
+models configuration "met on the schematic", including those whose run netlists hold the core's
+extraction. Noise figures are estimates from ``.noise``, because ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+.. include:: results.rst
+
+.. image:: figures/loop_gain.png
+   :width: 80%
+
+.. image:: figures/noise_spectrum.png
+   :width: 80%
+
+Model
+-----
+
+``model/column_model.sv`` computes out from the phase signals and the column voltage: the CDS
+gain and offset, a slew limit and one settling time constant in amplify, the wake delay of the
+bias, the droop during a long hold and a seeded noise draw per sample. The ``model`` bench takes
+every parameter at its corner from the bias, gain, settle and noise decks, and compares the model,
+noise off, with a mid-scale transistor readout (about 150 mV) that no parameter was fitted on.
+The model follows the settled output. In the first 300 ns of amplify the column's coupling into
+out is not in the model, and the fitted transient differs by 12 to 16 mV rms there. ``make
+sweep`` runs 64-point linearity and a 2000-row noise record through the model at every corner
+(``doc/model_sweep.rst``). Those records show the model, not the circuit.
+
+.. image:: figures/model_linearity.png
+   :width: 70%
+
+Sequencer
+---------
+
+``tb/sequencer_tb.sv`` runs the sequencer with the model in Icarus and checks every edge against
+the row timing, short, held and early-falling start, a start pulse during a row, reset in the
+middle of a row and the model's output at valid. ``tb/sequencer_reset_tb.sv`` counts outputs that
+are unknown after reset from power-up. The ``flow`` bench takes the sequencer through the kit's
+stock OpenROAD flow with the slow and fast Liberty and a 5% derate in its SDC.
+
+Limits and open points
+----------------------
+
+- At vpix 3.6 V the pixel's hv gates see about 3.62 V (``hv_gate_max_v`` above, ff_hot), above
+  the process specification's 3.3 V maximum gate voltage for sg13_hv devices. The specification's
+  supply range stands, and no row judges this.
+- The noise row is an estimate from ``.noise`` with the CDS weighting, not a transient noise
+  simulation.
+- The sequencer is routed on its own and is not part of the drawn core. The flow's own LVS is
+  left out because it fails as installed, and its DRC (density and fill only, as the block has no
+  fill) is not judged.
+- The kit's DRC deck misses spacing violations between two wide lines, so ``layout/rules.py``
+  counts them. The layout leaves empty area and has not been compacted.
+- ``signoff/pending`` lists what is not met or not built. It is empty of specification rows at
+  this revision.
