@@ -22,6 +22,8 @@ SOURCES = {
     "model": "model against the extracted core", "logic": "RTL in Icarus",
     "flow": "sequencer routed by the stock flow",
 }
+# Benches that run once: the flow times its own two corners, and the testbenches have none.
+WHERE = {"flow": "worse of slow and fast", "logic": "no corner"}
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 
@@ -83,7 +85,8 @@ def results(configs=CONFIGS, runs=ROOT / "build/signoff"):
             unit = f" {found['Unit']}" if found["Unit"] and found["Worst"] else ""
             entries.append({
                 "row": row["about"], "limit": found["Limit"] + (f" {found['Unit']}" if found["Unit"] else ""),
-                "worst": found["Worst"] + unit if found["Worst"] else "", "where": found["Where"],
+                "worst": found["Worst"] + unit if found["Worst"] else "",
+                "where": WHERE.get(row["bench"], found["Where"]),
                 "source": SOURCES.get(row["bench"], row["bench"]), "status": status_of(found["Status"]),
                 "run": f"signoff run {config}",
             })
@@ -102,6 +105,9 @@ def layout_checks(runs=ROOT / "build/signoff"):
         for check in ("drc", "lvs"):
             for item in checks.get(check, {}).get("items", []):
                 lines.append((f"{check.upper()} {item['name']}", item["status"], item.get("text", ""), name))
+        for figure, value in report.get("figures", {}).items():
+            if figure.endswith(".area_um2"):
+                lines.append((f"area of {figure.split('.')[0]}", "-", f"{value:.0f} um2", name))
         for item in checks.get("faults", {}).get("items", []):
             lines.append((f"planted fault {item['name']}", item["status"], item.get("text", "").split(";")[0], name))
         lines.append(("verdict", report["verdict"], "", name))

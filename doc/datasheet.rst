@@ -34,7 +34,7 @@ Design
    * - ota
      - two-stage Miller OTA, PMOS input pair with cascodes and bleed sinks, Cc = 1.5 pF, nulling
        NMOS M12 in triode
-     - CDS amplifier, 73 dB open-loop gain
+     - CDS amplifier
    * - trackbias
      - replicas of M6 (M10) and M12 (M11) in a stack
      - gate voltage vg12 of M12
@@ -236,5 +236,5 @@ Limits and open points
   fill) is not judged.
 - The kit's DRC deck misses spacing violations between two wide lines, so ``layout/rules.py``
   counts them. The layout leaves empty area and has not been compacted.
-- ``signoff/pending`` lists what is not met or not built. It is empty of specification rows at
-  this revision.
+- ``signoff/pending`` lists what is not met or not built. It is empty at this revision, and both
+  configurations give SIGNOFF PASS.

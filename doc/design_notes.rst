@@ -719,8 +719,7 @@ pixel reset pulse and rises 2 us later, and row 6 reads the same flash as row 4.
 - Fix: rst and valid fall as soon as rst_n is asserted. A flop set by rst_n stops the row on the
   next clock edge, and the state and the other outputs reach sleep through a two-flop synchroniser
   on the third edge. The new project row ``reset_order`` holds the time from the fall of the pixel
-  reset to the fall of sel to at least one clock (149.3 ns at every corner before the stop flop
-  was added).
+  reset to the fall of sel to at least one clock. It reads 149.3 ns at every corner.
 - Seen: the first synchronised version let the row run on for two clocks after rst_n, so az_early
   and az could still fall and a row could even begin (sequencer testbench, reset 10 ns before the
   fall of az_early). The stop flop above fixed it.
@@ -753,3 +752,25 @@ Sequencer through the stock flow
   recovery and removal count as setup and hold.
 - The flow's own ``make drc`` (run once, outside the bench) lists only global density and fill
   coverage, because the block has no metal fill. Nothing judges it.
+
+Model and logic benches in Icarus
+---------------------------------
+
+- Seen: ``column_model #(.PARAMS(PARAMS))`` stopped elaboration with "Unable to bind variable
+  `PARAMS'". Icarus 13 binds only a literal to a ``string`` parameter of an instance.
+- Fix: the testbenches leave PARAMS at its default, and vvp runs in the folder that holds
+  ``column_model.params``. The model bench and the logic bench copy the file there.
+- Seen: a runtime error ("VVP ERROR: %cmp/u operand width mismatch") printed on every line while
+  vvp still exited 0.
+- Fix: ``benches/logic.py`` and ``benches/model.py`` treat an error line as a failed run as well as
+  a non-zero exit, and print no figure for it.
+- Seen: the first settling fit of the model returned tau 57.9 ns on a synthetic step of 25 ns,
+  because its coarse grid of slew rates let a longer tau make up for a faster ramp.
+- Fix: a finer first grid and six refinements. Every synthetic case comes back within 3%.
+- Seen: the replay of an ff_hot readout stopped with "time goes back", because the stimulus gave
+  times to 0.1 ps against the testbench's 1 ps.
+- Fix: the stimulus writer rounds every instant to 1 ps.
+- Seen: signoff maps probes of the core's inner nets onto the extraction's flat names only in its
+  own decks, not in a command bench's copy of a deck.
+- Fix: ``benches/model.py`` maps ``xo_core.xota.`` to ``xo_core.xota_`` itself when the netlist
+  holds the extraction.

@@ -94,7 +94,7 @@ bench (cases L1 to L8), and the plan's changes after it were reviewed by reading
      - The model's own noise would eat into the 1 mV agreement.
      - minor
      - The agreement runs the model with its noise off.
-     - not built yet (``model`` on the pending list)
+     - ``model`` bench (``benches/model.py`` replays the readout with ``+noise=0``)
    * - 13
      - The rising slew is I7/(CL + Cc), not I_tail/Cc.
      - minor
