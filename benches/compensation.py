@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_schematic  # noqa: E402
 import measure  # noqa: E402
+import ngspice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 OTA = ROOT / "cells/ota.spice"
@@ -115,11 +116,10 @@ def bench(deck_path):
     deck.write_text(loop_schematic.build_deck(header, netlist, ROOT / deck_path))
     for stale in list(folder.glob("devices_*.txt")) + list(folder.glob("r12_*.txt")):
         stale.unlink()
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "loop_schematic.log").write_text(run.stdout + run.stderr)
-    errors = [line for line in (run.stdout + run.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
-    if run.returncode != 0 or errors:
-        print(f"ngspice failed (exit {run.returncode}): {errors[:3]}")
+    try:
+        ngspice_run.run_deck(deck, folder / "loop_schematic.log")
+    except RuntimeError as error:
+        print(error)
         return 1
 
     def figures():

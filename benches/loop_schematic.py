@@ -2,13 +2,12 @@
 """Loop bench on the schematic netlists of every cell, with the core's estimated wire loads and
 the OTA's device checks, run as a signoff command bench."""
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import ngspice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 # The OTA's netlist comes from signoff ($SIGNOFF_NETLIST, the bench's cell), the other cells'
@@ -57,11 +56,10 @@ def main():
     deck.write_text(build_deck(header, netlist, ROOT / "benches/loop.sp"))
     for stale in folder.glob("devices_*.txt"):
         stale.unlink()
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "loop_schematic.log").write_text(run.stdout + run.stderr)
-    errors = [line for line in (run.stdout + run.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
-    if run.returncode != 0 or errors:
-        print(f"ngspice failed (exit {run.returncode}): {errors[:3]}")
+    try:
+        ngspice_run.run_deck(deck, folder / "loop_schematic.log")
+    except RuntimeError as error:
+        print(error)
         return 1
     return measure.report(lambda: measure.loop(folder, vdd, devices=True))
 

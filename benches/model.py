@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "blocks"))
 import figures as block_figures  # noqa: E402
 import measure  # noqa: E402
 import model_fit  # noqa: E402
+import ngspice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = (ROOT / "model/column_model.sv", ROOT / "model/replay_tb.sv")
@@ -74,12 +75,7 @@ def build_deck(name, deck, header, netlist, extracted):
 def run_ngspice(folder, name, text):
     deck = folder / f"model_{name}.sp"
     deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    (folder / f"model_{name}.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
-    if run.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice on the {name} deck failed (exit {run.returncode}): {errors[:3]}")
+    ngspice_run.run_deck(deck, folder / f"model_{name}.log")
 
 
 # PARAMETERS

@@ -256,6 +256,11 @@ module sequencer_tb;
     if (got != want) fail($sformatf("%s: %0d, want %0d", what, got, want));
   endtask
 
+  task automatic expect_rows(string what, int want_rows, int want_valid_clocks);
+    expect_count({what, ", rows"}, rows, want_rows);
+    expect_count({what, ", valid clocks"}, valid_clocks, want_valid_clocks);
+  endtask
+
   task automatic set_step(real step);
     v_rst = v_sig + step;
   endtask
@@ -273,6 +278,15 @@ module sequencer_tb;
 
   task automatic wait_clocks(int clocks);
     repeat (clocks) @(negedge clk);
+  endtask
+
+  // one short start and a whole row
+  task automatic read_row(string what, real step);
+    begin_case();
+    set_step(step);
+    pulse_start(1);
+    wait_clocks(60);
+    expect_rows(what, 1, 1);
   endtask
 
   // rst_n falls off the clock grid, delay ns after the wanted edge of the row
@@ -294,28 +308,21 @@ module sequencer_tb;
     wait_clocks(4);
 
     // short start: one row, valid for one clock
-    begin_case();
-    set_step(0.25);
-    pulse_start(1);
-    wait_clocks(60);
-    expect_count("short start, rows", rows, 1);
-    expect_count("short start, valid clocks", valid_clocks, 1);
+    read_row("short start", 0.25);
 
     // start held past valid: the hold lasts while start is high, and no second row follows
     begin_case();
     set_step(0.05);
     pulse_start(70);
     wait_clocks(60);
-    expect_count("long start, rows", rows, 1);
-    expect_count("long start, valid clocks", valid_clocks, 70 - 38);
+    expect_rows("long start", 1, 70 - 38);
 
     // start falling before valid: the row completes with valid for one clock
     begin_case();
     set_step(0.0);
     pulse_start(12);
     wait_clocks(60);
-    expect_count("early fall of start, rows", rows, 1);
-    expect_count("early fall of start, valid clocks", valid_clocks, 1);
+    expect_rows("early fall of start", 1, 1);
 
     // pulses that rise during the row, in wake and in amplify, are ignored
     begin_case();
@@ -326,8 +333,7 @@ module sequencer_tb;
     wait_clocks(20);
     pulse_start(3);
     wait_clocks(60);
-    expect_count("pulses during a row, rows", rows, 1);
-    expect_count("pulses during a row, valid clocks", valid_clocks, 1);
+    expect_rows("pulses during a row", 1, 1);
 
     // reset during the pixel reset pulse, then a row that must read right
     begin_case();
@@ -336,15 +342,9 @@ module sequencer_tb;
     @(posedge rst);
     reset_after(73.0, 4);
     wait_clocks(10);
-    expect_count("reset in the pixel reset pulse, rows", rows, 1);
-    expect_count("reset in the pixel reset pulse, valid clocks", valid_clocks, 0);
+    expect_rows("reset in the pixel reset pulse", 1, 0);
 
-    begin_case();
-    set_step(0.1);
-    pulse_start(1);
-    wait_clocks(60);
-    expect_count("row after a reset, rows", rows, 1);
-    expect_count("row after a reset, valid clocks", valid_clocks, 1);
+    read_row("row after a reset", 0.1);
 
     // reset in the hold while start is high, which must start no row after reset either
     begin_case();
@@ -356,15 +356,9 @@ module sequencer_tb;
     wait_clocks(10);
     start = 1'b0;
     wait_clocks(10);
-    expect_count("reset in the hold, rows", rows, 1);
-    expect_count("reset in the hold, valid clocks", valid_clocks, 4);
+    expect_rows("reset in the hold", 1, 4);
 
-    begin_case();
-    set_step(0.05);
-    pulse_start(1);
-    wait_clocks(60);
-    expect_count("row after a reset in the hold, rows", rows, 1);
-    expect_count("row after a reset in the hold, valid clocks", valid_clocks, 1);
+    read_row("row after a reset in the hold", 0.05);
 
     // reset 10 ns before az_early falls, so the synchroniser window holds two edges of the row
     begin_case();
@@ -373,15 +367,9 @@ module sequencer_tb;
     @(negedge pd);
     reset_after(790.0, 4);
     wait_clocks(10);
-    expect_count("reset before the sample, rows", rows, 1);
-    expect_count("reset before the sample, valid clocks", valid_clocks, 0);
+    expect_rows("reset before the sample", 1, 0);
 
-    begin_case();
-    set_step(0.15);
-    pulse_start(1);
-    wait_clocks(60);
-    expect_count("row after a reset before the sample, rows", rows, 1);
-    expect_count("row after a reset before the sample, valid clocks", valid_clocks, 1);
+    read_row("row after a reset before the sample", 0.15);
 
     if (row_active) fail("a row is still running at the end");
     $display("failures = %0d", failures);
