@@ -37,4 +37,8 @@ Xpark_p park_b park vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1
 Xgate_clamp hold pd vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 * column park, switch only, wide enough to empty 1.2 pF in well under 1 us
 Xpark col pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+
+* WIRE LOADS
+* the held gate runs about 20 um from the hold capacitor along the five sink gates
+Xwhold hold vss cparasitic c=3f
 .ends

@@ -774,3 +774,31 @@ Model and logic benches in Icarus
   own decks, not in a command bench's copy of a deck.
 - Fix: ``benches/model.py`` maps ``xo_core.xota.`` to ``xo_core.xota_`` itself when the netlist
   holds the extraction.
+
+Start testbench at power-up
+---------------------------
+
+- Seen: with the synchronised reset, ``tb/sequencer_start_tb.sv`` reported az_early rising 0 ns
+  after valid fell, at 25 ns. Both outputs leave X on the first clock edge in reset, and the
+  check took that as the end of a row.
+- Fix: the check counts only after the first fall of pd.
+
+Tracking against a fixed resistor
+---------------------------------
+
+- Seen: ``make compensation`` (schematic loop bench, four corners) gave R12 gm6 from 1.66 to 1.76
+  for the tracking M12, 1.68 to 2.54 for the same M12 with its gate on vdd, and 1.57 to 1.69 for
+  a fixed rppd of the same conductance at tt. The autozero phase margin spread 6.4, 14.5 and
+  2.6 deg, and the worst amplify case 3.8, 15.3 and 7.8 deg.
+- Cause: the constant-gm bias on rppd already makes 1/gm6 follow the kit's resistor, so a fixed
+  rppd tracks nearly as well. The built R12 gm6 also moves with the output level (1.79 to 1.60
+  at tt from out 0.30 to 0.80 V), because M12's source sits on V_GS6 while vg12 stays fixed.
+- Nothing was changed. Every variant keeps at least 61 deg, and the datasheet states the
+  comparison.
+
+Held gate wire load
+-------------------
+
+- Seen: at a final reading of the netlists, ``colload``'s held gate, which runs from the hold
+  capacitor along the five sink gates, had no estimated wire load.
+- Fix: 3 fF of cparasitic on ``hold``, beside the 0.30 pF hold capacitor.
