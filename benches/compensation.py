@@ -9,7 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_schematic  # noqa: E402
-import measure  # noqa: E402
+import measure_common  # noqa: E402
+import measure_loop  # noqa: E402
 import ngspice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -123,18 +124,18 @@ def bench(deck_path):
         return 1
 
     def figures():
-        values = measure.loop(folder, vdd, devices=True)
-        for case in measure.LOOP_CASES:
+        values = measure_loop.loop(folder, vdd, devices=True)
+        for case in measure_loop.LOOP_CASES:
             values[f"r12_gm6_{case}"] = r12_gm6(folder, case)
         return values
 
-    return measure.report(figures)
+    return measure_common.report(figures)
 
 
 # RESULTS
 
 def r12_gm6(folder, case):
-    levels = measure.read_levels(Path(folder) / f"r12_{case}.txt")
+    levels = measure_common.read_levels(Path(folder) / f"r12_{case}.txt")
     missing = [name for name in ("gm6", "g12") if name not in levels]
     if missing:
         raise ValueError(f"{folder}/r12_{case}.txt lacks {missing}")
@@ -153,13 +154,13 @@ def corner_result(folder):
     if not re.search(r"^pm_deg = ", log.read_text(), re.M):
         raise ValueError(f"{log}: no pm_deg printed ({log.read_text().strip()[:200]})")
     margins = {}
-    for case in measure.LOOP_CASES:
-        table = measure.read_table(folder / f"loop_{case}.dat", measure.LOOP_COLUMNS)
-        margins[case], _ = measure.phase_margin(table["frequency"], measure.tian_loop_gain(table))
-    levels = {case: measure.read_levels(folder / f"r12_{case}.txt") for case in measure.LOOP_CASES}
+    for case in measure_loop.LOOP_CASES:
+        table = measure_common.read_table(folder / f"loop_{case}.dat", measure_loop.LOOP_COLUMNS)
+        margins[case], _ = measure_loop.phase_margin(table["frequency"], measure_loop.tian_loop_gain(table))
+    levels = {case: measure_common.read_levels(folder / f"r12_{case}.txt") for case in measure_loop.LOOP_CASES}
     return {
         "r12_gm6": r12_gm6(folder, REFERENCE_CASE),
-        "r12_gm6_cases": {case: r12_gm6(folder, case) for case in measure.LOOP_CASES},
+        "r12_gm6_cases": {case: r12_gm6(folder, case) for case in measure_loop.LOOP_CASES},
         "g12": levels[REFERENCE_CASE]["g12"],
         "gm6": levels[REFERENCE_CASE]["gm6"],
         "pm_az": margins["az"],
@@ -296,7 +297,7 @@ def main(argv=None):
         for variant in args.variant or VARIANTS:
             out = run_variant(variant, args.jobs, corners)
             for corner, result in read_variant(out, corners).items():
-                cases = " ".join(f"{case} {result['pm_cases'][case]:.1f}" for case in measure.LOOP_CASES)
+                cases = " ".join(f"{case} {result['pm_cases'][case]:.1f}" for case in measure_loop.LOOP_CASES)
                 print(f"{variant} {corner}: G12 {result['g12'] * 1e6:.2f} uS, gm6 {result['gm6'] * 1e6:.2f} uS, "
                       f"R12 gm6 {result['r12_gm6']:.3f}, pm {cases}")
         if args.variant or corners != list(CORNERS):

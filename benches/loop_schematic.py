@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
+import measure_common  # noqa: E402
+import measure_loop  # noqa: E402
 import ngspice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,7 +62,7 @@ def main():
     except RuntimeError as error:
         print(error)
         return 1
-    return measure.report(lambda: measure.loop(folder, vdd, devices=True))
+    return measure_common.report(lambda: measure_loop.loop(folder, vdd, devices=True))
 
 
 if __name__ == "__main__":

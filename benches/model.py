@@ -9,7 +9,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "blocks"))
 import figures as block_figures  # noqa: E402
-import measure  # noqa: E402
+import measure_common  # noqa: E402
+import measure_gain  # noqa: E402
+import measure_noise  # noqa: E402
+import measure_settle  # noqa: E402
 import model_fit  # noqa: E402
 import ngspice_run  # noqa: E402
 
@@ -87,23 +90,23 @@ def parameters(folder, vdd, vpix):
 
     wake_ns = block_figures.bias(folder, vdd, vpix)["bias_us"] * 1e3
 
-    settle_table = measure.read_table(folder / "settle.dat", REPLAY_COLUMNS)
-    droop = measure.settle(settle_table, half)["out_slope_uv_per_us"]  # uV/us = V/s
+    settle_table = measure_common.read_table(folder / "settle.dat", REPLAY_COLUMNS)
+    droop = measure_settle.settle(settle_table, half)["out_slope_uv_per_us"]  # uV/us = V/s
 
-    gain_tables = [measure.read_table(folder / name, columns) for name in ("gain_small.dat", "gain_large.dat")]
-    gain = measure.gain(gain_tables, half)["cds_gain"]
-    steps, outs = measure.steps_and_outputs(gain_tables, half)
-    offset = model_fit.fit_offset(steps, outs, gain, measure.VREF, measure.AMP_TO_FINAL, droop)
+    gain_tables = [measure_common.read_table(folder / name, columns) for name in ("gain_small.dat", "gain_large.dat")]
+    gain = measure_gain.gain(gain_tables, half)["cds_gain"]
+    steps, outs = measure_gain.steps_and_outputs(gain_tables, half)
+    offset = model_fit.fit_offset(steps, outs, gain, measure_common.VREF, measure_settle.AMP_TO_FINAL, droop)
 
-    levels = measure.readout(settle_table, half)
+    levels = measure_settle.readout(settle_table, half)
     time_axis = settle_table["time"]
-    t_sample = measure.crossing(time_axis, settle_table["az_early"], half, rising=False, after=levels["t_release"])
+    t_sample = measure_common.crossing(time_axis, settle_table["az_early"], half, rising=False, after=levels["t_release"])
     slew, tau, residual = model_fit.fit_settling(time_axis, settle_table["out"], settle_table["col"],
-                                                 levels["t_amp"], levels["v_sig"], gain, offset, measure.VREF,
+                                                 levels["t_amp"], levels["v_sig"], gain, offset, measure_common.VREF,
                                                  droop)
     ota_offset = model_fit.ota_offset(time_axis, settle_table["xcolumn.x"], settle_table["vcm"], t_sample)
 
-    noise_uv = measure.noise(folder, vdd)["column_uv"]
+    noise_uv = measure_noise.noise(folder, vdd)["column_uv"]
 
     values = {"gain": gain, "offset_mv": offset * 1e3, "ota_offset_mv": ota_offset * 1e3,
               "slew_v_per_us": slew, "tau_ns": tau, "wake_ns": wake_ns, "droop_uv_per_us": droop,
@@ -116,7 +119,7 @@ def parameters(folder, vdd, vpix):
 def replay(folder, table, half):
     """Run the model, noise off, on the readout's own phase edges and column, and return its
     trace."""
-    lines = model_fit.stimulus_lines(table, half, measure.VREF, measure.VCM)
+    lines = model_fit.stimulus_lines(table, half, measure_common.VREF, measure_common.VCM)
     (folder / "model_stimulus.txt").write_text("\n".join(lines) + "\n")
     image = (folder / "model_replay.vvp").resolve()
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in MODEL_SOURCES],
@@ -134,11 +137,11 @@ def replay(folder, table, half):
 
 def agreement(folder, vdd):
     half = vdd / 2
-    table = measure.read_table(folder / "model_readout.dat", REPLAY_COLUMNS)
-    levels = measure.readout(table, half)
-    measure.check_readout(levels)
+    table = measure_common.read_table(folder / "model_readout.dat", REPLAY_COLUMNS)
+    levels = measure_settle.readout(table, half)
+    measure_settle.check_readout(levels)
     trace = replay(folder, table, half)
-    model_out = measure.value_at(trace["time"], trace["out"], levels["t_check"])
+    model_out = measure_common.value_at(trace["time"], trace["out"], levels["t_check"])
     return {"error_mv": abs(model_out - levels["out_check"]) * 1e3,
             "readout_step_mv": levels["step"] * 1e3,
             "out_transistor_v": levels["out_check"],
@@ -189,7 +192,7 @@ def main():
             figures["settle_fit_rms_mv"] = residual * 1e3
             return figures
 
-        status = measure.report(compute)
+        status = measure_common.report(compute)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"model bench failed: {error}")
         return 1

@@ -12,7 +12,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
+import measure_common  # noqa: E402
+import measure_loop  # noqa: E402
+import measure_noise  # noqa: E402
+import measure_settle  # noqa: E402
 
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_hot": 1.32}
 SOURCE = "signoff run signoff/lemcds.toml, extracted core with schematic blocks around it"
@@ -28,8 +31,8 @@ def readout_figure(runs, out, corners=("ss_cold", "ff_hot")):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 6.5))
     columns = ["time", "pd", "az_early", "amp", "col", "out"]
     for corner in corners:
-        table = measure.read_table(runs / "settle" / corner / "settle.dat", columns)
-        levels = measure.readout(table, VDD[corner] / 2)
+        table = measure_common.read_table(runs / "settle" / corner / "settle.dat", columns)
+        levels = measure_settle.readout(table, VDD[corner] / 2)
         time = (table["time"] - levels["t_release"]) * 1e6
         shown = (time > -0.2) & (time < 4.0)
         upper.plot(time[shown], table["out"][shown], label=f"out, {corner}")
@@ -43,8 +46,8 @@ def readout_figure(runs, out, corners=("ss_cold", "ff_hot")):
     upper.set_ylabel("V")
     upper.set_title("Readout from power-down, 250 mV column step (settle bench)")
     upper.legend(fontsize=7)
-    lower.axhline(measure.SETTLE_BAND * 1e3, color="k", linewidth=0.8)
-    lower.axvline(measure.AMP_TO_CHECK * 1e6, color="k", linestyle=":", linewidth=0.8)
+    lower.axhline(measure_settle.SETTLE_BAND * 1e3, color="k", linewidth=0.8)
+    lower.axvline(measure_settle.AMP_TO_CHECK * 1e6, color="k", linestyle=":", linewidth=0.8)
     lower.set_xlim(0, 2.0)
     lower.set_ylim(1e-4, 1e3)
     lower.set_xlabel("time after amp (us)")
@@ -63,9 +66,9 @@ def loop_figure(runs, out, corner="ff_hot"):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 6.5), sharex=True)
     names = {"az": "autozero", "amp030": "amplify, out 0.30 V", "amp080": "amplify, out 0.80 V"}
     for case, label in names.items():
-        table = measure.read_table(runs / "loop" / corner / f"loop_{case}.dat", measure.LOOP_COLUMNS)
-        gain = measure.tian_loop_gain(table)
-        margin, crossover = measure.phase_margin(table["frequency"], gain)
+        table = measure_common.read_table(runs / "loop" / corner / f"loop_{case}.dat", measure_loop.LOOP_COLUMNS)
+        gain = measure_loop.tian_loop_gain(table)
+        margin, crossover = measure_loop.phase_margin(table["frequency"], gain)
         label = f"{label}: {margin:.1f} deg at {crossover / 1e6:.1f} MHz"
         magnitude.semilogx(table["frequency"], 20 * np.log10(np.abs(gain)), label=label)
         phase.semilogx(table["frequency"], np.degrees(np.unwrap(np.angle(gain))), label=label)
@@ -87,11 +90,11 @@ def loop_figure(runs, out, corner="ff_hot"):
 
 def noise_figure(runs, out, corner="ff_hot"):
     figure, axis = plt.subplots(figsize=(7, 4.5))
-    interval = measure.CDS_INTERVAL
+    interval = measure_noise.CDS_INTERVAL
     for phase, label in (("az", "autozero, at the column"), ("amp", "amplify, out / 2")):
-        frequency, density = measure.read_spectrum(runs / "noise" / corner / f"noise_{phase}.dat")
+        frequency, density = measure_noise.read_spectrum(runs / "noise" / corner / f"noise_{phase}.dat")
         if phase == "amp":
-            density = density / measure.GAIN
+            density = density / measure_common.GAIN
         weight = np.where(frequency < 1 / (2 * interval), 2 * np.sin(np.pi * frequency * interval) ** 2, 1.0)
         line, = axis.loglog(frequency, density * 1e9, label=label)
         axis.loglog(frequency, density * np.sqrt(weight) * 1e9, "--", color=line.get_color(),

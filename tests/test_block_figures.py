@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 import figures  # noqa: E402
-from measure import Guard  # noqa: E402
+from measure_common import Guard  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "blocks"
 SCRIPT = ROOT / "benches" / "blocks" / "figures.py"

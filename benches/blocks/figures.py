@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure import (Guard, average, crossing, crossings, device_guard, read_levels, read_table,  # noqa: E402
-                     report, settled_after, value_at)
+from measure_common import (Guard, average, crossing, crossings, read_levels, read_table, report,  # noqa: E402
+                            settled_after, value_at)
+from measure_loop import device_guard  # noqa: E402
 
 
 def peak(time, wave, start, stop):

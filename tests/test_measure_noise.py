@@ -8,9 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import measure  # noqa: E402
+import measure_common  # noqa: E402
+import measure_noise  # noqa: E402
 
-T = measure.CDS_INTERVAL
+T = measure_noise.CDS_INTERVAL
 F_LOW, F_HIGH = 1e3, 10e9
 LEVELS = {"out": 0.30, "x": 0.30, "tail": 0.82, "f1": 0.55, "f2": 0.55, "n1": 0.33, "n2": 0.31,
           "vg12": 0.76}
@@ -47,8 +48,8 @@ def test_flat_spectrum():
     density = 10e-9
     frequency = frequencies(F_LOW, 2e6)
     flat = np.full_like(frequency, density)
-    assert measure.noise_power(frequency, flat) == pytest.approx(density ** 2 * (2e6 - F_LOW), rel=1e-6)
-    weighted = measure.noise_power(frequency, flat, T)
+    assert measure_noise.noise_power(frequency, flat) == pytest.approx(density ** 2 * (2e6 - F_LOW), rel=1e-6)
+    weighted = measure_noise.noise_power(frequency, flat, T)
     # white noise keeps its power, because 2 sin^2 averages 1 below the corner
     assert weighted == pytest.approx(flat_weighted(density, F_LOW, 2e6, T), rel=1e-5)
 
@@ -57,8 +58,8 @@ def test_flicker_spectrum():
     k = 1e-9
     frequency = frequencies()
     flicker = np.sqrt(k / frequency)
-    assert measure.noise_power(frequency, flicker) == pytest.approx(k * math.log(F_HIGH / F_LOW), rel=1e-6)
-    assert measure.noise_power(frequency, flicker, T) == pytest.approx(
+    assert measure_noise.noise_power(frequency, flicker) == pytest.approx(k * math.log(F_HIGH / F_LOW), rel=1e-6)
+    assert measure_noise.noise_power(frequency, flicker, T) == pytest.approx(
         flicker_weighted(k, F_LOW, F_HIGH, T), rel=1e-5)
 
 
@@ -68,7 +69,7 @@ def test_interval_off_by_two_is_caught():
     flicker = np.sqrt(k / frequency)
     right = flicker_weighted(k, F_LOW, F_HIGH, T)
     for wrong in (2 * T, T / 2):
-        assert measure.noise_power(frequency, flicker, wrong) != pytest.approx(right, rel=0.02)
+        assert measure_noise.noise_power(frequency, flicker, wrong) != pytest.approx(right, rel=0.02)
     assert T == pytest.approx(1.1e-6)
 
 
@@ -76,7 +77,7 @@ def test_slow_noise_cancels():
     # a spectrum far below 1/T is nearly the same in both samples
     frequency = frequencies(F_LOW, 10e3)
     flat = np.full_like(frequency, 1e-6)
-    assert measure.noise_power(frequency, flat, T) < 1e-3 * measure.noise_power(frequency, flat)
+    assert measure_noise.noise_power(frequency, flat, T) < 1e-3 * measure_noise.noise_power(frequency, flat)
 
 
 def test_spectrum_faults():
@@ -89,7 +90,7 @@ def test_spectrum_faults():
             (frequency[:1], good[:1]),                    # one point
             (frequency, good[:-1])):                      # ragged
         with pytest.raises(ValueError):
-            measure.noise_power(bad_frequency, bad_density, T)
+            measure_noise.noise_power(bad_frequency, bad_density, T)
 
 
 # BENCH FILES
@@ -132,7 +133,7 @@ def write_cx_probe(path, cx, unit=0.6e-12, ratio_col=0.1 + 0.02j, ratio_f=0.05 -
 
 def test_noise_bench_known_terms(tmp_path):
     write_bench(tmp_path, az_density=100e-9, amp_density=300e-9)
-    figures = measure.noise(tmp_path, 1.2)
+    figures = measure_noise.noise(tmp_path, 1.2)
     weighted = math.sqrt(flat_weighted(1.0, F_LOW, F_HIGH, T)) * 1e6
     unweighted = math.sqrt(F_HIGH - F_LOW) * 1e6
     # the amplify term is referred to the column through the gain of 2
@@ -146,7 +147,7 @@ def test_noise_bench_known_terms(tmp_path):
 
 def test_noise_bench_phases_not_swapped(tmp_path):
     write_bench(tmp_path, az_density=300e-9, amp_density=100e-9)
-    figures = measure.noise(tmp_path, 1.2)
+    figures = measure_noise.noise(tmp_path, 1.2)
     assert figures["az_uv"] == pytest.approx(6 * figures["amp_uv"], rel=1e-6)
 
 
@@ -155,16 +156,16 @@ def test_noise_bench_missing_and_garbled(tmp_path):
         write_bench(tmp_path)
         (tmp_path / name).unlink()
         with pytest.raises(FileNotFoundError):
-            measure.noise(tmp_path, 1.2)
+            measure_noise.noise(tmp_path, 1.2)
     write_bench(tmp_path)
     with (tmp_path / "noise_amp.dat").open("a") as spectrum:
         spectrum.write(" 2.0e+10  garbled\n")
     with pytest.raises(ValueError):
-        measure.noise(tmp_path, 1.2)
+        measure_noise.noise(tmp_path, 1.2)
     write_bench(tmp_path)
     (tmp_path / "noise_az.dat").write_text(" frequency  inoise_spectrum\n 1e3 1e-8\n 1e4 1e-8\n")
     with pytest.raises(ValueError):
-        measure.noise(tmp_path, 1.2)
+        measure_noise.noise(tmp_path, 1.2)
 
 
 def test_noise_bench_guards(tmp_path):
@@ -179,8 +180,8 @@ def test_noise_bench_guards(tmp_path):
     ]
     for case in cases:
         write_bench(tmp_path, **case)
-        with pytest.raises(measure.Guard):
-            measure.noise(tmp_path, 1.2)
+        with pytest.raises(measure_common.Guard):
+            measure_noise.noise(tmp_path, 1.2)
 
 
 def test_command_line_noise(tmp_path):
@@ -200,7 +201,7 @@ def test_command_line_noise(tmp_path):
 def test_cx_from_probe_known(tmp_path):
     for cx in (41e-15, 82e-15):
         write_cx_probe(tmp_path / "probe.txt", cx)
-        found, unit = measure.cx_from_probe(measure.read_levels(tmp_path / "probe.txt"))
+        found, unit = measure_noise.cx_from_probe(measure_common.read_levels(tmp_path / "probe.txt"))
         assert found == pytest.approx(cx, rel=1e-6)
         assert unit == pytest.approx(0.6e-12, rel=1e-6)
 
@@ -208,19 +209,19 @@ def test_cx_from_probe_known(tmp_path):
 def test_cx_from_probe_col_and_f_not_swapped(tmp_path):
     # Cin is two units and Cf one, so exchanging the two ratios moves Cx
     write_cx_probe(tmp_path / "probe.txt", 41e-15, ratio_col=0.3, ratio_f=0.0)
-    levels = measure.read_levels(tmp_path / "probe.txt")
+    levels = measure_common.read_levels(tmp_path / "probe.txt")
     swapped = dict(levels, col_re=levels["f_re"], f_re=levels["col_re"])
-    assert measure.cx_from_probe(levels)[0] == pytest.approx(41e-15, rel=1e-6)
-    assert measure.cx_from_probe(swapped)[0] == pytest.approx(41e-15 - 0.3 * 0.6e-12, rel=1e-6)
+    assert measure_noise.cx_from_probe(levels)[0] == pytest.approx(41e-15, rel=1e-6)
+    assert measure_noise.cx_from_probe(swapped)[0] == pytest.approx(41e-15 - 0.3 * 0.6e-12, rel=1e-6)
 
 
 def test_cx_from_probe_missing_value():
     with pytest.raises(ValueError):
-        measure.cx_from_probe({"x_re": 0.0, "x_im": -1.0})
+        measure_noise.cx_from_probe({"x_re": 0.0, "x_im": -1.0})
 
 
 def test_noise_bench_refuses_a_deck_cx_that_differs(tmp_path):
     write_bench(tmp_path, cx_ff=39.0)
     (tmp_path / "cx.txt").write_text("cx_ff = 7.8e+01\nunit_ff = 6.0e+02\n")
     with pytest.raises(ValueError):
-        measure.noise(tmp_path, 1.2)
+        measure_noise.noise(tmp_path, 1.2)
