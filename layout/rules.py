@@ -1,26 +1,17 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 # GDS LAYERS
-# Numbers and derivations as in the kit's KLayout DRC deck. Digital substrate (DigiSub) gaps are
-# not taken out of the p-well.
-ACTIV = (1, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
+# Numbers as in the kit's KLayout DRC deck
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL4 = (50, 0)
 METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
-
-LU_B_LIMIT_UM = 20.0
 
 # WIDE-LINE SPACING RULES
 # (rule, layer, width above which a line is wide, parallel run above which the rule applies, space), in um,
@@ -36,9 +27,6 @@ WIDE_RULES = [
 ] + [
     ("TM2.bR", TOPMETAL2, 5.0, 50.0, 5.0),
 ]
-
-CIRCLE_POINTS = 256
-RESOLUTION_UM = 0.005
 
 
 class RuleError(Exception):
@@ -102,58 +90,6 @@ def check_netlist(path, cell):
         raise RuleError(f"{path}: ports of {cell.name} with no label in the layout: {' '.join(missing)}")
 
 
-# LU.B
-# SG13G2 layout rules, section 7.2. The kit's deck only asks whether each N+ area touches ties grown
-# by 20 um. Here the largest distance is found by growing the ties with a disc and bisecting on its
-# radius.
-
-def latchup_regions(layout, cell):
-    activ = region(layout, cell, ACTIV)
-    outside_well = db.Region(cell.bbox()) - region(layout, cell, NWELL) - region(layout, cell, PWELL_BLOCK)
-    n_active = activ - region(layout, cell, PSD) - region(layout, cell, NSD_BLOCK)
-    p_active = activ & region(layout, cell, PSD)
-    return n_active & outside_well, p_active & outside_well
-
-
-def disc(radius):
-    points = [
-        db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
-                 round(radius * math.sin(2 * math.pi * k / CIRCLE_POINTS)))
-        for k in range(CIRCLE_POINTS)
-    ]
-    return db.Polygon(points)
-
-
-def covered(n_plus, ties, radius):
-    if radius == 0:
-        return (n_plus - ties).is_empty()
-    grown = ties.minkowski_sum(disc(radius))
-    grown.merge()
-    return (n_plus - grown).is_empty()
-
-
-def lu_b_max_um(layout, cell):
-    n_plus, ties = latchup_regions(layout, cell)
-    if n_plus.is_empty():
-        return 0.0
-    if ties.is_empty():
-        raise RuleError("N+ active outside a well, but no substrate tie in the layout")
-
-    dbu = layout.dbu
-    box = n_plus.bbox() + ties.bbox()
-    low, high = 0, math.ceil(math.hypot(box.width(), box.height())) + 1
-    if covered(n_plus, ties, low):
-        return 0.0
-    step = max(1, round(RESOLUTION_UM / dbu))
-    while high - low > step:
-        middle = (low + high) // 2
-        if covered(n_plus, ties, middle):
-            high = middle
-        else:
-            low = middle
-    return high * dbu
-
-
 # WIDE-LINE SPACING
 
 def wide_spacing(layout, cell):
@@ -180,7 +116,7 @@ def wide_spacing(layout, cell):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="LU.b distance and wide-line spacing on a GDS")
+    parser = argparse.ArgumentParser(description="Wide-line spacing on a GDS")
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell (default: the only top cell)")
     parser.add_argument("--netlist", help="SPICE netlist whose subcircuit of the top cell the layout must label")
@@ -193,15 +129,10 @@ def main(argv=None):
         violations = wide_spacing(layout, cell)
         for rule, x, y in violations:
             print(f"note: {rule} at ({x:.3f}, {y:.3f}) um", file=sys.stderr)
-        print(f"wide_spacing_violations = {len(violations)}")
-        distance = lu_b_max_um(layout, cell)
     except RuleError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1
-    print(f"lu_b_max_um = {distance:.3f}")
-    if distance > LU_B_LIMIT_UM:
-        print(f"note: LU.b exceeded, N+ active lies {distance:.3f} um from the nearest substrate tie",
-              file=sys.stderr)
+    print(f"wide_spacing_violations = {len(violations)}")
     return 0
 
 

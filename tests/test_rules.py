@@ -13,9 +13,6 @@ RULES = ROOT / "layout" / "rules.py"
 # interpreter that has it.
 PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 
-ACTIV = (1, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL5 = (67, 0)
@@ -64,49 +61,6 @@ def pair(layer, width, space, run):
     return [(layer, (0, 0, run, width)), (layer, (0, width + space, run, 2 * width + space))]
 
 
-def tie(x1, y1, x2, y2):
-    return [(ACTIV, (x1, y1, x2, y2)), (PSD, (x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1))]
-
-
-# LU.B
-
-@pytest.mark.parametrize("far_edge", [19.0, 21.0])
-def test_tie_distance_on_both_sides_of_limit(tmp_path, far_edge):
-    boxes = [(ACTIV, (0, 0, 2, 1))] + tie(far_edge, 0, far_edge + 1, 1)
-    assert figures_of(tmp_path, boxes)["lu_b_max_um"] == pytest.approx(far_edge, abs=0.01)
-
-
-def test_tie_distance_is_euclidean(tmp_path):
-    boxes = [(ACTIV, (0, 0, 1, 1))] + tie(13, 9, 14, 10)
-    assert figures_of(tmp_path, boxes)["lu_b_max_um"] == pytest.approx(15.811, abs=0.01)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_area_wins_in_either_order(tmp_path, order):
-    near = (ACTIV, (-6, 0, -5, 1))
-    far = (ACTIV, (-16, 3, -15, 4))
-    boxes = [near, far][::order] + tie(0, 0, 1, 1)
-    assert figures_of(tmp_path, boxes)["lu_b_max_um"] == pytest.approx(16.279, abs=0.01)
-
-
-def test_well_areas_and_taps_are_left_out(tmp_path):
-    well_n_plus = [(ACTIV, (40, 0, 41, 1)), (NWELL, (39, -1, 42, 2))]
-    p_plus_in_well = [(ACTIV, (3, 0, 4, 1)), (PSD, (2.9, -0.1, 4.1, 1.1)), (NWELL, (2, -1, 5, 2))]
-    boxes = [(ACTIV, (0, 0, 1, 1))] + well_n_plus + p_plus_in_well + tie(12, 0, 13, 1)
-    assert figures_of(tmp_path, boxes)["lu_b_max_um"] == pytest.approx(12.0, abs=0.01)
-
-
-def test_no_n_plus_reads_zero(tmp_path):
-    assert figures_of(tmp_path, tie(0, 0, 1, 1))["lu_b_max_um"] == 0.0
-
-
-def test_n_plus_without_tie_fails(tmp_path):
-    code, figures, errors = measure(draw(tmp_path / "case.gds", [(ACTIV, (0, 0, 1, 1))]))
-    assert code != 0
-    assert "lu_b_max_um" not in figures
-    assert "no substrate tie" in errors
-
-
 # WIDE-LINE SPACING
 
 @pytest.mark.parametrize("layer, width, space, run, expected", [
@@ -129,7 +83,7 @@ def test_n_plus_without_tie_fails(tmp_path):
     (TOPMETAL2, 5, 4.9, 60, 0),  # not wide
 ])
 def test_wide_pair(tmp_path, layer, width, space, run, expected):
-    boxes = pair(layer, width, space, run) + tie(0, -30, 1, -29)
+    boxes = pair(layer, width, space, run)
     assert figures_of(tmp_path, boxes)["wide_spacing_violations"] == expected
 
 
@@ -171,12 +125,12 @@ def test_text_file_fails(tmp_path):
 
 
 def test_missing_top_cell_fails(tmp_path):
-    path = draw(tmp_path / "case.gds", tie(0, 0, 1, 1), top="other")
+    path = draw(tmp_path / "case.gds", [(METAL1, (0, 0, 1, 1))], top="other")
     code, figures, errors = measure(path, "--top", "core")
     assert code != 0 and not figures
     assert "no cell named core" in errors
     code, figures, _ = measure(path, "--top", "other")
-    assert code == 0 and figures["lu_b_max_um"] == 0.0
+    assert code == 0 and figures["wide_spacing_violations"] == 0
 
 
 def test_empty_top_cell_fails(tmp_path):
