@@ -19,9 +19,24 @@ set supply = $&supply
 set rst_level = $&rst_level
 set sig_level = $&sig_level
 
-foreach case amp030 amp055 amp080 az
+foreach case amp030 amp055 amp080 az az_heavy
+  * HEAVY LINE
+  * The last case puts the heavy line's values (column_line_heavy) on the open column's own line,
+  * Xo_line, because a deck cannot swap an instance's subcircuit. The reset reloads the circuit,
+  * which drops the option and every alter made so far, so both are set again.
+  strcmp heavy $case az_heavy
+  if $heavy = 0
+    alterparam column_line c_wire = 2p
+    alterparam column_line idle = 479
+    reset
+    option gmin=1e-15
+  end
+
   * PHASE LEVELS
   strcmp autozero $case az
+  if $heavy = 0
+    set autozero = 0
+  end
   if $autozero = 0
     alter Vo_amp dc = 0
     alter Vo_az_early dc = $supply

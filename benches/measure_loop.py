@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -7,9 +8,12 @@ from measure_common import VCM, Guard, read_levels, read_table
 LEVEL_WINDOW = 5e-3      # V, out and x against their targets
 
 # Smallest V_DS of each OTA device, read from nets that are labelled in the drawn core, so that the
-# guard works on its extraction too. Each bound is the largest V_DSsat that the kit's model gives
-# for that device over the four corners at the loop bench's operating points (schematic), rounded
-# up. M9, which has no probe, is the same PMOS unit as M5 and M7.
+# guard works on its extraction too. Each bound is one fixed V_DSsat for every corner: the largest
+# that the kit's model gives for that device at the loop bench's operating points on the
+# schematic, which is at ff_hot for every device, rounded up by 3 to 11 mV. The margin printed
+# against it understates V_DS - V_DSsat at the other corners, most at ss_cold, where V_DSsat is
+# about 50 mV lower (M14: 0.124 V against its bound of 0.18 V). M9, which has no probe, is the
+# same PMOS unit as M5 and M7.
 SATURATION = (
     ("M1", lambda v, vdd: v["tail"] - v["f2"], 0.18),
     ("M2", lambda v, vdd: v["tail"] - v["f1"], 0.18),
@@ -41,32 +45,91 @@ def ota_guard(levels, vdd, out_target, x_target=VCM):
             raise Guard(f"{device} out of saturation, V_DS {drain_source(levels, vdd):.3f} V under {least} V")
 
 
-def device_guard(path):
-    """Device lines 'name vds vdss' printed by a schematic deck: every device saturated."""
+def node_margins(cases, vdd):
+    """Smallest V_DS less its SATURATION bound of each device over the operating points, in V."""
+    margins = {}
+    for levels in cases:
+        for device, drain_source, least in SATURATION:
+            margin = drain_source(levels, vdd) - least
+            margins[device] = min(margins.get(device, margin), margin)
+    return margins
+
+
+# DEVICE LINES
+DEVICE_NAME = re.compile(r"^x?m([0-9]+)[a-z]?$")
+
+
+def read_devices(path):
+    """Device lines 'name vds vdss' printed by a schematic deck, as {name: (vds, vdss)}."""
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"{path}: no such file")
-    devices = 0
+    devices = {}
     for line in path.read_text().splitlines():
         words = line.split()
         if not words:
             continue
         try:
-            name, vds, vdss = words[0], float(words[1]), float(words[2])
+            name, vds, vdss = words[0].lower(), float(words[1]), float(words[2])
         except (IndexError, ValueError):
             raise ValueError(f"{path}: unparsed line {line!r}") from None
-        if len(words) != 3:
+        if len(words) != 3 or not DEVICE_NAME.match(name) or not np.isfinite([vds, vdss]).all():
             raise ValueError(f"{path}: unparsed line {line!r}")
-        if not abs(vds) > abs(vdss):
-            raise Guard(f"{name} out of saturation, V_DS {vds:.3f} V against V_DSsat {vdss:.3f} V")
-        devices += 1
-    if devices == 0:
+        if name in devices:
+            raise ValueError(f"{path}: {name} printed twice")
+        devices[name] = (vds, vdss)
+    if not devices:
         raise ValueError(f"{path}: no devices")
     return devices
 
 
+def device_guard(path):
+    """Every device of a device file saturated. Returns the number of devices."""
+    devices = read_devices(path)
+    for name, (vds, vdss) in devices.items():
+        if not abs(vds) > abs(vdss):
+            raise Guard(f"{name} out of saturation, V_DS {vds:.3f} V against V_DSsat {vdss:.3f} V")
+    return len(devices)
+
+
+def device_margins(paths):
+    """Smallest |V_DS| - |V_DSsat| of each device over the device files, in V. The units of one
+    device (xm1a, xm1b) count as that device (M1). Every file must list the same devices."""
+    margins = {}
+    names = None
+    for path in paths:
+        devices = read_devices(path)
+        if names is not None and set(devices) != names:
+            raise ValueError(f"{path}: devices {sorted(set(devices) ^ names)} not in every file")
+        names = set(devices)
+        for name, (vds, vdss) in devices.items():
+            device = "M" + DEVICE_NAME.match(name).group(1)
+            margin = abs(vds) - abs(vdss)
+            margins[device] = min(margins.get(device, margin), margin)
+    if names is None:
+        raise ValueError("no device files")
+    return margins
+
+
+def margin_figures(margins):
+    """margin_m1_mv and so on in device order, and margin_min_mv, with the device that sets it."""
+    if not margins:
+        raise ValueError("no device margins")
+    order = sorted(margins, key=lambda device: int(device[1:]))
+    figures = {f"margin_{device.lower()}_mv": margins[device] * 1e3 for device in order}
+    least = min(order, key=lambda device: margins[device])
+    figures["margin_min_mv"] = margins[least] * 1e3
+    return figures, least
+
+
+def log_least_margin(device, figures):
+    print(f"least saturation margin: {device}, {figures['margin_min_mv']:.1f} mV")
+
+
 
 LOOP_CASES = ("amp030", "amp055", "amp080", "az")
+AMPLIFY_CASES = ("amp030", "amp055", "amp080")
+HEAVY_CASE = "az_heavy"   # autozero on the heavy line, kept out of pm_deg
 LOOP_COLUMNS = ["frequency", "a_re", "a_im", "b_re", "b_im", "i_re", "i_im"]
 BANDWIDTH_REFERENCE = 100e3  # Hz, where the closed-loop gain is taken as its flat value
 
@@ -112,27 +175,38 @@ def bandwidth(frequency, response):
     return float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
 
 
-LOOP_TARGETS = {"amp030": 0.30, "amp055": 0.55, "amp080": 0.80, "az": VCM}
+LOOP_TARGETS = {"amp030": 0.30, "amp055": 0.55, "amp080": 0.80, "az": VCM, HEAVY_CASE: VCM}
 
 
 def loop(folder, vdd, devices=False):
     """Phase margin of every case and the closed-loop bandwidth, each case's operating point
-    guarded from its labelled nets, and from its devices too where the deck printed them."""
+    guarded from its labelled nets, and from its devices too where the deck printed them. The
+    saturation margins over the amplify cases come from the device files where the deck printed
+    them, and from the labelled nets against SATURATION where it did not."""
+    folder = Path(folder)
     figures = {}
-    margins = []
-    for case in LOOP_CASES:
-        ota_guard(read_levels(Path(folder) / f"op_{case}.txt"), vdd, LOOP_TARGETS[case])
+    levels = {}
+    for case in LOOP_CASES + (HEAVY_CASE,):
+        levels[case] = read_levels(folder / f"op_{case}.txt")
+        ota_guard(levels[case], vdd, LOOP_TARGETS[case])
         if devices:
-            device_guard(Path(folder) / f"devices_{case}.txt")
-        table = read_table(Path(folder) / f"loop_{case}.dat", LOOP_COLUMNS)
+            device_guard(folder / f"devices_{case}.txt")
+        table = read_table(folder / f"loop_{case}.dat", LOOP_COLUMNS)
         margin, unity = phase_margin(table["frequency"], tian_loop_gain(table))
         figures[f"pm_{case}_deg"] = margin
         figures[f"ugf_{case}_mhz"] = unity / 1e6
-        margins.append(margin)
-    closed = read_table(Path(folder) / "closed_loop.dat", ["frequency", "col_re", "col_im", "out_re", "out_im"])
+    closed = read_table(folder / "closed_loop.dat", ["frequency", "col_re", "col_im", "out_re", "out_im"])
     response = (closed["out_re"] + 1j * closed["out_im"]) / (closed["col_re"] + 1j * closed["col_im"])
-    figures["pm_deg"] = min(margins)
+    figures["pm_deg"] = min(figures[f"pm_{case}_deg"] for case in LOOP_CASES)
     figures["bw_mhz"] = bandwidth(closed["frequency"], response) / 1e6
+
+    if devices:
+        saturation = device_margins(folder / f"devices_{case}.txt" for case in AMPLIFY_CASES)
+    else:
+        saturation = node_margins((levels[case] for case in AMPLIFY_CASES), vdd)
+    margins, least = margin_figures(saturation)
+    log_least_margin(least, margins)
+    figures.update(margins)
     return figures
 
 
@@ -142,7 +216,8 @@ OTA_COLUMNS = ["frequency", "out_re", "out_im", "inn_re", "inn_im"]
 
 def ota_gain(folder):
     """Open-loop DC gain of the OTA alone at out = 0.30 and 0.80 V, from the lowest frequency of
-    each AC run, with every device saturated and out on its level. The lower gain is judged."""
+    each AC run, with every device saturated and out on its level. The lower gain is judged.
+    Each device's saturation margin is the smaller of the two levels'."""
     figures = {}
     for level in OTA_LEVELS:
         target = int(level) / 100
@@ -157,5 +232,9 @@ def ota_gain(folder):
             raise ValueError("no signal at the OTA input")
         figures[f"gain_{'low' if level == '030' else 'high'}_db"] = float(20 * np.log10(abs(out / inn)))
     figures["gain_db"] = min(figures.values())
+    files = [Path(folder) / f"ota_devices_{level}.txt" for level in OTA_LEVELS]
+    margins, least = margin_figures(device_margins(files))
+    log_least_margin(least, margins)
+    figures.update(margins)
     return figures
 

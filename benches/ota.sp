@@ -27,11 +27,16 @@ XTB vg12 vbp pd vdd vss trackbias
 XCL out vss cap_cmim w=23.8u l=23.8u
 
 * DC SERVO
-* Holds inn at out - Vset, so out sits at the target plus the OTA offset.
-* The input pair's gate leakage (about 30 pA) would drop 30 mV across 1 TOhm,
-* so the servo uses 1 MOhm with 1 F, which still lets go above a microhertz.
+* A 1 MH choke from out, through the source that sets out - inn, holds inn at DC, so out sits at
+* the target plus the OTA offset. A resistor cannot serve. 1 MOhm loads the OTA's output
+* resistance of a few hundred kilohms and read the gain 1.7 to 2.7 dB low, and 1 TOhm would drop
+* 30 mV with the input pair's gate leakage of about 30 pA. The gain is read at 10 Hz, where the
+* choke's 63 MOhm of reactance costs under 0.001 dB (0.013 dB at 1 Hz, out 0.80 V, tt).
 Vset out servo {target-vcm}
-Rservo servo inn 1Meg
+Lservo servo inn 1Meg
+
+* AC DRIVE
+* 1 F passes the drive to inn (16 mOhm at 10 Hz) and leaves the servo alone at DC.
 Cservo inn drive 1
 Vdrive drive 0 dc 0 ac 1
 
@@ -46,7 +51,7 @@ foreach level 030 080
   op
 
   * OPERATING POINT
-  * measure.py checks out and every device of the signal path
+  * measure.py checks out and every device of the signal path, and prints each device's margin
   print v(out) > ota_op_{$level}.txt
   foreach device xm1a xm1b xm2a xm2b xm5 xm7 xm13 xm14 xm18
     let vds = abs(@n.xota.{$device}.nsg13_lv_pmos[vds])
@@ -60,7 +65,7 @@ foreach level 030 080
   end
 
   * OPEN-LOOP GAIN
-  ac dec 10 1 100
+  ac dec 10 10 10k
   let out_re = real(v(out))
   let out_im = imag(v(out))
   let inn_re = real(v(inn))

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -158,9 +159,12 @@ def write_closed_loop(folder, frequency, corner=5e6):
     (folder / "closed_loop.dat").write_text("\n".join(lines) + "\n")
 
 
+CASE_LEVELS = (("amp030", 0.30), ("amp055", 0.55), ("amp080", 0.80), ("az", 0.30), ("az_heavy", 0.30))
+
+
 def test_loop_guards_each_case(tmp_path):
     frequency = np.logspace(3, 9, 241)
-    for case, level in (("amp030", 0.30), ("amp055", 0.55), ("amp080", 0.80), ("az", 0.30)):
+    for case, level in CASE_LEVELS:
         write_loop_case(tmp_path, case, level, frequency)
     write_closed_loop(tmp_path, frequency)
     figures = measure_loop.loop(tmp_path, 1.2)
@@ -172,17 +176,147 @@ def test_loop_guards_each_case(tmp_path):
         measure_loop.loop(tmp_path, 1.2)
 
 
+def test_heavy_line_stays_out_of_pm_deg(tmp_path):
+    frequency = np.logspace(3, 9, 241)
+    for case, level in CASE_LEVELS:
+        write_loop_case(tmp_path, case, level, frequency)
+    # the heavy case has the least margin of all
+    write_loop_case(tmp_path, "az_heavy", 0.30, frequency, second=80e6)
+    write_closed_loop(tmp_path, frequency)
+    figures = measure_loop.loop(tmp_path, 1.2)
+    assert figures["pm_az_heavy_deg"] < figures["pm_az_deg"] - 10
+    assert figures["pm_deg"] == min(figures[f"pm_{case}_deg"] for case in measure_loop.LOOP_CASES)
+    assert figures["ugf_az_heavy_mhz"] > 0
+    # its operating point is guarded as the others are
+    write_levels(tmp_path / "op_az_heavy.txt", dict(GOOD_LEVELS, x=0.32))
+    with pytest.raises(measure_common.Guard):
+        measure_loop.loop(tmp_path, 1.2)
+    (tmp_path / "op_az_heavy.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        measure_loop.loop(tmp_path, 1.2)
+
+
 def test_loop_device_guard_on_request(tmp_path):
     frequency = np.logspace(3, 9, 241)
-    for case, level in (("amp030", 0.30), ("amp055", 0.55), ("amp080", 0.80), ("az", 0.30)):
+    for case, level in CASE_LEVELS:
         write_loop_case(tmp_path, case, level, frequency)
         (tmp_path / f"devices_{case}.txt").write_text("xm1a 0.26 0.17\n")
     write_closed_loop(tmp_path, frequency)
     measure_loop.loop(tmp_path, 1.2, devices=True)
-    (tmp_path / "devices_az.txt").write_text("xm1a 0.10 0.17\n")
-    measure_loop.loop(tmp_path, 1.2)
-    with pytest.raises(measure_common.Guard):
+    for case in ("az", "az_heavy"):
+        (tmp_path / f"devices_{case}.txt").write_text("xm1a 0.10 0.17\n")
+        measure_loop.loop(tmp_path, 1.2)
+        with pytest.raises(measure_common.Guard):
+            measure_loop.loop(tmp_path, 1.2, devices=True)
+        (tmp_path / f"devices_{case}.txt").write_text("xm1a 0.26 0.17\n")
+
+
+# SATURATION MARGINS
+
+def test_node_margins_known():
+    margins = measure_loop.node_margins([GOOD_LEVELS], 1.2)
+    expected = {"M1": 0.07, "M2": 0.07, "M13": 0.06, "M14": 0.06, "M15": 0.19, "M16": 0.19, "M3": 0.15,
+                "M4": 0.15, "M5": 0.18, "M6": 0.12, "M7": 0.70, "M9": 0.24}
+    assert margins == pytest.approx(expected, abs=1e-9)
+    # the smaller of two operating points, in both orders
+    low = dict(GOOD_LEVELS, n1=0.35)
+    high = dict(GOOD_LEVELS, out=0.80)
+    for cases in ((low, high), (high, low)):
+        margins = measure_loop.node_margins(cases, 1.2)
+        assert margins["M14"] == pytest.approx(0.04)
+        assert margins["M6"] == pytest.approx(0.12)
+        assert margins["M7"] == pytest.approx(0.20)
+
+
+def test_device_margins_known_and_grouped(tmp_path):
+    first, second = tmp_path / "first.txt", tmp_path / "second.txt"
+    first.write_text("xm1a 0.27 0.14\nxm1b 0.25 0.14\nxm14 0.22 0.14\nxm7 -0.40 -0.17\n")
+    second.write_text("xm1a 0.27 0.14\nxm1b 0.27 0.14\nxm14 0.20 0.15\nxm7 -0.90 -0.17\n")
+    for paths in ((first, second), (second, first)):
+        margins = measure_loop.device_margins(paths)
+        assert margins == pytest.approx({"M1": 0.11, "M14": 0.05, "M7": 0.23})
+
+
+def test_margin_figures_pick_the_least_both_orders():
+    for m13, m14, least in ((0.050, 0.040, "M14"), (0.040, 0.050, "M13")):
+        figures, device = measure_loop.margin_figures({"M14": m14, "M2": 0.09, "M13": m13})
+        assert device == least
+        assert figures["margin_min_mv"] == pytest.approx(40.0)
+        assert figures["margin_m13_mv"] == pytest.approx(m13 * 1e3)
+        assert figures["margin_m14_mv"] == pytest.approx(m14 * 1e3)
+        assert list(figures)[:3] == ["margin_m2_mv", "margin_m13_mv", "margin_m14_mv"]
+    with pytest.raises(ValueError):
+        measure_loop.margin_figures({})
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "xm14 0.22\n",
+    "xm14 0.22 low\n",
+    "xm14 0.22 0.14 0.1\n",
+    "xm14 nan 0.14\n",
+    "xc12 0.22 0.14\n",
+    "xm14 0.22 0.14\nxm14 0.23 0.14\n",
+])
+def test_garbled_device_file_fails(tmp_path, text):
+    path = tmp_path / "devices.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        measure_loop.device_margins([path])
+
+
+def test_device_files_must_agree(tmp_path):
+    (tmp_path / "a.txt").write_text("xm14 0.22 0.14\nxm6 0.30 0.14\n")
+    (tmp_path / "b.txt").write_text("xm14 0.22 0.14\n")
+    with pytest.raises(ValueError):
+        measure_loop.device_margins([tmp_path / "a.txt", tmp_path / "b.txt"])
+    with pytest.raises(FileNotFoundError):
+        measure_loop.device_margins([tmp_path / "a.txt", tmp_path / "none.txt"])
+    with pytest.raises(ValueError):
+        measure_loop.device_margins([])
+
+
+def test_loop_margins_from_amplify_cases(tmp_path, capsys):
+    frequency = np.logspace(3, 9, 241)
+    for case, level in CASE_LEVELS:
+        write_loop_case(tmp_path, case, level, frequency)
+    write_closed_loop(tmp_path, frequency)
+    # M14 at 40 mV at out 0.55 V, and at 20 mV in autozero, which is not in the output range
+    write_levels(tmp_path / "op_amp055.txt", dict(GOOD_LEVELS, out=0.55, n1=0.35))
+    write_levels(tmp_path / "op_az.txt", dict(GOOD_LEVELS, n1=0.37))
+    figures = measure_loop.loop(tmp_path, 1.2)
+    assert figures["margin_m14_mv"] == pytest.approx(40.0)
+    assert figures["margin_m13_mv"] == pytest.approx(60.0)
+    assert figures["margin_m6_mv"] == pytest.approx(120.0)
+    assert figures["margin_m7_mv"] == pytest.approx(200.0)
+    assert figures["margin_min_mv"] == pytest.approx(40.0)
+    assert "least saturation margin: M14" in capsys.readouterr().out
+    # with device files the margins come from them
+    for case, _ in CASE_LEVELS:
+        (tmp_path / f"devices_{case}.txt").write_text("xm13 0.24 0.14\nxm14 0.23 0.14\n")
+    (tmp_path / "devices_amp080.txt").write_text("xm13 0.20 0.14\nxm14 0.23 0.14\n")
+    figures = measure_loop.loop(tmp_path, 1.2, devices=True)
+    assert figures["margin_m13_mv"] == pytest.approx(60.0)
+    assert figures["margin_m14_mv"] == pytest.approx(90.0)
+    assert "margin_m6_mv" not in figures
+    assert "least saturation margin: M13" in capsys.readouterr().out
+    (tmp_path / "devices_amp030.txt").write_text("xm13 0.24 0.14\n")
+    with pytest.raises(ValueError):
         measure_loop.loop(tmp_path, 1.2, devices=True)
+
+
+# HEAVY LINE IN THE DECK
+
+def test_heavy_case_uses_the_heavy_line_values():
+    """The deck gives Xo_line the parameters that column_line_heavy gives its line."""
+    line = (ROOT / "benches/include/column_line.spice").read_text().lower().splitlines()
+    start = line.index(".subckt column_line_heavy col vss")
+    instance = next(text for text in line[start:] if text.startswith("xline "))
+    heavy = dict(word.split("=") for word in instance.split() if "=" in word)
+    deck = (ROOT / "benches/loop.sp").read_text().lower()
+    altered = dict(re.findall(r"^\s*alterparam column_line (\w+) = (\S+)$", deck, re.M))
+    assert heavy == altered == {"c_wire": "2p", "idle": "479"}
+    assert "foreach case amp030 amp055 amp080 az az_heavy" in deck
 
 
 # OTA GAIN
@@ -203,6 +337,28 @@ def test_ota_gain_known_and_worst_both_orders(tmp_path):
         figures = measure_loop.ota_gain(tmp_path)
         assert figures["gain_db"] == pytest.approx(70.0, abs=0.01)
         assert figures["gain_low_db"] == pytest.approx(20 * math.log10(low), abs=0.01)
+
+
+def test_ota_margins_least_of_both_levels(tmp_path, capsys):
+    write_ota_level(tmp_path, "030", 5000.0)
+    write_ota_level(tmp_path, "080", 5000.0)
+    figures = measure_loop.ota_gain(tmp_path)
+    assert figures["margin_m1_mv"] == pytest.approx(90.0)
+    assert figures["margin_m6_mv"] == pytest.approx(130.0)
+    assert figures["margin_min_mv"] == pytest.approx(90.0)
+    for low, high, least in (("0.20", "0.30", "M6"), ("0.30", "0.20", "M6")):
+        (tmp_path / "ota_devices_030.txt").write_text(f"xm1a 0.26 0.17\nxm6 {low} 0.17\n")
+        (tmp_path / "ota_devices_080.txt").write_text(f"xm1a 0.26 0.17\nxm6 {high} 0.17\n")
+        figures = measure_loop.ota_gain(tmp_path)
+        assert figures["margin_m6_mv"] == pytest.approx(30.0)
+        assert figures["margin_min_mv"] == pytest.approx(30.0)
+        assert f"least saturation margin: {least}, 30.0 mV" in capsys.readouterr().out
+    (tmp_path / "ota_devices_080.txt").write_text("xm1a 0.26 0.17\nxm6 0.30 0.17\nxm6 0.30 0.17\n")
+    with pytest.raises(ValueError):
+        measure_loop.ota_gain(tmp_path)
+    (tmp_path / "ota_devices_080.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        measure_loop.ota_gain(tmp_path)
 
 
 def test_ota_gain_guards(tmp_path):
