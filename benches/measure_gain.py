@@ -18,12 +18,14 @@ def steps_and_outputs(tables, half_vdd):
 
 
 def gain(tables, half_vdd):
-    """Slope of out against the column step over two or more readouts."""
+    """Slope of out against the column step over two or more readouts, and the output of the same
+    line at zero step less vref, in mV."""
     steps, outs = steps_and_outputs(tables, half_vdd)
     if len(steps) < 2 or steps.max() - steps.min() < 0.05:
         raise Guard("the readouts do not span 50 mV of column step")
-    slope = np.polyfit(steps, outs, 1)[0]
-    return {"cds_gain": float(-slope)}
+    slope, intercept = np.polyfit(steps, outs, 1)
+    # dark level: the line's output at zero column step against vref
+    return {"cds_gain": float(-slope), "dark_mv": float((intercept - VREF) * 1e3)}
 
 
 

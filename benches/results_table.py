@@ -19,6 +19,7 @@ SOURCES = {
     "column": "extracted core", "offset": "extracted core", "linearity": "extracted core",
     "core_gain": "extracted core", "loop_schematic": "schematic", "ota": "schematic",
     "colload": "schematic", "lshv_powerup": "schematic", "rules": "drawn layout",
+    "coupling": "extracted core", "supply": "extracted core",
     "model": "model against the extracted core", "logic": "RTL in Icarus",
     "flow": "sequencer routed by the stock flow",
 }

@@ -21,6 +21,22 @@ def test_gain_known_slope_both_orders():
     assert measure_gain.gain([large, small], VDD / 2)["cds_gain"] == pytest.approx(2.02, abs=1e-3)
 
 
+@pytest.mark.parametrize("dark", [3.8e-3, -1.5e-3])
+def test_dark_level_known_intercept_both_orders(dark):
+    # unequal steps, so a fit through the mean or a swapped pair would miss the intercept
+    small = readout_waves(step=0.047, out_final=measure_common.VREF + dark - 2.02 * 0.047)
+    large = readout_waves(step=0.262, out_final=measure_common.VREF + dark - 2.02 * 0.262)
+    for tables in ([small, large], [large, small]):
+        figures = measure_gain.gain(tables, VDD / 2)
+        assert figures["dark_mv"] == pytest.approx(dark * 1e3, abs=0.01)
+        assert figures["cds_gain"] == pytest.approx(2.02, abs=1e-3)
+
+
+def test_dark_level_zero_on_an_ideal_line():
+    tables = [readout_waves(step=step) for step in (0.05, 0.25)]
+    assert measure_gain.gain(tables, VDD / 2)["dark_mv"] == pytest.approx(0.0, abs=0.01)
+
+
 def test_gain_needs_a_spread():
     with pytest.raises(measure_common.Guard):
         measure_gain.gain([readout_waves(step=0.25), readout_waves(step=0.24)], VDD / 2)
