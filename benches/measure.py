@@ -10,10 +10,12 @@ import measure_gain
 import measure_loop
 import measure_noise
 import measure_settle
+import measure_supply
 from measure_common import read_table, report
 
 READOUT_COLUMNS = ["time", "pd", "az_early", "amp", "col", "out"]
-BENCHES = ("settle", "gain", "wake", "column", "power", "loop", "offset", "linearity", "ota", "noise")
+BENCHES = ("settle", "gain", "wake", "column", "power", "loop", "offset", "linearity", "ota", "noise",
+           "supply")
 
 
 def figures_of(args, folder):
@@ -32,10 +34,14 @@ def figures_of(args, folder):
         files = [folder / f"linearity_{flash}.dat" for flash in measure_gain.LINEARITY_FLASHES]
         return measure_gain.linearity([read_table(path, columns) for path in files], half_vdd)
     if args.bench == "settle":
-        return measure_settle.settle(read_table(folder / "settle.dat", columns), half_vdd)
+        table = read_table(folder / "settle.dat", columns)
+        late = read_table(folder / "settle_late.dat", columns)
+        return {**measure_settle.settle(table, half_vdd), **measure_settle.column_at_sample(table, late, half_vdd)}
     if args.bench == "gain":
         files = [folder / "gain_small.dat", folder / "gain_large.dat"]
         return measure_gain.gain([read_table(path, columns) for path in files], half_vdd)
+    if args.bench == "supply":
+        return measure_supply.supply_from_folder(folder, half_vdd)
     if args.bench == "power":
         table = read_table(folder / "power.dat", ["time", "pd", "valid", "idd", "ipix"])
         return measure_column.power(table, args.vdd, args.vpix)

@@ -10,6 +10,16 @@ SETTLE_BAND = 0.5e-3     # V
 AMP_TO_CHECK = 1.0e-6    # s, settling instant after amp
 AMP_TO_FINAL = 5.0e-6    # s, final value after amp
 DROOP_WINDOW = 2e-6      # s
+FIT_START = 2.0e-6       # s after amp, start of the droop line
+HOLD_DRIFT = 0.5e-3      # V
+SLOPE_FLOOR = 1.0        # uV/us, the smallest output slope that the droop window resolves
+LATE_DELAY = 3.0e-6      # s, late run's sample after the first run's
+LATE_TOLERANCE = 0.1e-6  # s
+SAME_WAKE = 1e-9         # s, pd release of the two runs
+SAME_COLUMN = 25e-6      # V, the two runs' columns before the first run's sample
+COLUMN_BAND = 0.25e-3    # V, column against its settled value
+LATE_STEADY_WINDOW = 1.0e-6  # s, before the late sample
+EDGE_CLEARANCE = 1e-9    # s, column read this far ahead of the az_early crossing
 BIAS_QUIET_BEFORE_AMP = 50e-9  # s, end of the bias start-up window, before amp
 
 
@@ -23,7 +33,7 @@ def readout(table, half_vdd):
     v_sig = value_at(time, table["col"], t_sample)
     v_rst = value_at(time, table["col"], t_final)
     return {
-        "t_release": t_release, "t_amp": t_amp, "t_check": t_check, "t_final": t_final,
+        "t_release": t_release, "t_sample": t_sample, "t_amp": t_amp, "t_check": t_check, "t_final": t_final,
         "v_sig": v_sig, "v_rst": v_rst, "step": v_rst - v_sig,
         "out_check": value_at(time, table["out"], t_check),
         "out_final": value_at(time, table["out"], t_final),
@@ -50,9 +60,73 @@ def settle(table, half_vdd):
     slope = (levels["out_final"] - value_at(time, table["out"], levels["t_final"] - DROOP_WINDOW)) / DROOP_WINDOW
     return {
         "error_mv": abs(levels["out_check"] - levels["out_final"]) * 1e3,
+        "error_droop_free_mv": droop_free_error(table, levels) * 1e3,
         "step_mv": levels["step"] * 1e3,
         "out_final_v": levels["out_final"],
         "out_slope_uv_per_us": slope,
+        "hold_us": hold_time(slope),
+    }
+
+
+def droop_free_error(table, levels):
+    """Settling error at amp + 1 us against a straight line fitted to out from amp + 2 us to
+    amp + 5 us and extrapolated back, so the leakage droop is not counted as settling."""
+    time = table["time"]
+    start = levels["t_amp"] + FIT_START
+    # Fit on an even grid, because the simulator's own steps crowd round the edges.
+    grid = np.linspace(start, levels["t_final"], 301)
+    slope, intercept = np.polyfit(grid - start, np.interp(grid, time, table["out"]), 1)
+    line = intercept + slope * (levels["t_check"] - start)
+    return float(abs(levels["out_check"] - line))
+
+
+def hold_time(slope_uv_per_us):
+    """Time in us for out to drift by HOLD_DRIFT at the measured slope. A slope below
+    SLOPE_FLOOR is not resolved, and the hold is then printed at the floor's value, a lower bound."""
+    return HOLD_DRIFT * 1e6 / max(abs(slope_uv_per_us), SLOPE_FLOOR)
+
+
+def column_at_sample(table, late, half_vdd):
+    """The column at the fall of az_early against its settled value, read from a late run with the
+    same flash and wake whose az_early and everything after it come LATE_DELAY later.
+    column_sample_mv is the difference at the sample, and column_settled_ns how long before the
+    sample the column entered COLUMN_BAND round its settled value (negative if it did so after)."""
+    levels = readout(table, half_vdd)
+    check_readout(levels, STEP_TARGET)
+    late_levels = readout(late, half_vdd)
+    check_readout(late_levels, STEP_TARGET)
+    time, column = table["time"], table["col"]
+    late_time, late_column = late["time"], late["col"]
+
+    # The az_early edge kicks col by about 1 mV in the last 0.2 ns before its crossing, the same in
+    # both runs, so both columns are read EDGE_CLEARANCE ahead of their own crossing.
+    t_sample = levels["t_sample"] - EDGE_CLEARANCE
+    t_late_sample = late_levels["t_sample"] - EDGE_CLEARANCE
+
+    # same readout, sampled later
+    if abs(late_levels["t_release"] - levels["t_release"]) > SAME_WAKE:
+        raise Guard(f"late run wakes at {late_levels['t_release'] * 1e6:.4f} us, "
+                    f"not at {levels['t_release'] * 1e6:.4f} us")
+    delay = t_late_sample - t_sample
+    if abs(delay - LATE_DELAY) > LATE_TOLERANCE:
+        raise Guard(f"late run samples {delay * 1e6:.3f} us after the first, not {LATE_DELAY * 1e6:.1f} us")
+    sampled = value_at(time, column, t_sample)
+    apart = abs(value_at(late_time, late_column, t_sample) - sampled)
+    if apart > SAME_COLUMN:
+        raise Guard(f"the runs' columns differ by {apart * 1e3:.4f} mV before the first sample")
+
+    # settled value
+    settled = value_at(late_time, late_column, t_late_sample)
+    drift = span(late_time, late_column, t_late_sample - LATE_STEADY_WINDOW, t_late_sample)
+    if drift > COLUMN_STEADY:
+        raise Guard(f"late column still moved {drift * 1e3:.4f} mV in the last "
+                    f"{LATE_STEADY_WINDOW * 1e6:.1f} us before its sample")
+
+    entered = levels["t_release"] + settled_after(late_time, late_column, settled, COLUMN_BAND,
+                                                  levels["t_release"], t_late_sample)
+    return {
+        "column_sample_mv": abs(sampled - settled) * 1e3,
+        "column_settled_ns": (levels["t_sample"] - entered) * 1e9,
     }
 
 

@@ -22,6 +22,7 @@ let flash = 3.2n
 let runs = 0
 let step = 0
 while runs < 3
+  let flash_run = flash
   tran 2n 8.5u
   meas tran v_sig FIND v(col) WHEN v(az_early)=0.5 FALL=1
   let v_rst = v(col)[length(v(col)) - 1]
@@ -41,5 +42,19 @@ while runs < 3
 end
 
 wrdata settle.dat v(pd) v(az_early) v(amp) v(col) v(out)
+
+* LATE SAMPLE
+* The same flash and wake, with az_early and everything after it 3 us later. Up to the first
+* run's sample the two runs are one circuit, so the column just before this run's sample is the
+* settled value of the column that the first run samples. After a rescale that missed, i_flash
+* holds a value that never ran, so the flash of the last run is set again.
+alterparam i_flash = $&flash_run
+alterparam t0 = 5.5u
+reset
+* reset drops the save list. The model bench rewrites the first run's list, so this one is in
+* another order.
+save v(col) v(out) v(pd) v(az_early) v(amp)
+tran 2n 11.5u
+wrdata settle_late.dat v(col) v(out) v(pd) v(az_early) v(amp)
 .endc
 .end

@@ -49,3 +49,24 @@ def write_levels(path, levels, prefix="xo_core.xota."):
         node = f"o_{name}" if name in ("out", "x") else prefix + name
         lines.append(f"v({node}) = {value:.10e}")
     path.write_text("\n".join(lines) + "\n")
+
+
+def drooping_readout(droop, tau=0.15e-6):
+    """readout_waves settling exponentially after amp, with out drifting at droop (V/s) from amp on."""
+    table = readout_waves(tau=tau)
+    t_amp = 2.5e-6 + 0.9e-6
+    table["out"] = table["out"] + np.where(table["time"] >= t_amp, droop * (table["time"] - t_amp), 0.0)
+    return table
+
+
+def column_readout(delay=0.0, amplitude=1.5, tau_column=0.1e-6, t_wake=2.5e-6):
+    """readout_waves whose column rises from power-down as v_sig - amplitude exp(-t / tau_column),
+    with az_early's fall, amp and everything after them delay later than in the normal readout."""
+    table = readout_waves(t0=t_wake + delay)
+    time = table["time"]
+    table["pd"] = np.where(time < t_wake, VDD, 0.0)
+    t_sample = t_wake + delay + 0.8e-6
+    table["az_early"] = np.where((time >= t_wake) & (time < t_sample), VDD, 0.0)
+    rise = np.exp(-np.clip(time - t_wake, 0.0, None) / tau_column)
+    table["col"] = table["col"] - amplitude * rise
+    return table

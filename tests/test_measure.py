@@ -7,12 +7,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
-from synthetic import readout_waves, write_table  # noqa: E402
+from synthetic import column_readout, write_table  # noqa: E402
 
 
 def test_command_line_settle(tmp_path):
-    table = readout_waves(check_error=0.3e-3)
-    write_table(tmp_path / "settle.dat", table)
+    write_table(tmp_path / "settle.dat", column_readout())
+    write_table(tmp_path / "settle_late.dat", column_readout(delay=3e-6))
     result = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "settle",
                              "--folder", str(tmp_path), "--vdd", "1.2"], capture_output=True, text=True)
     assert result.returncode == 0
