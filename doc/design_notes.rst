@@ -802,3 +802,53 @@ Held gate wire load
 - Seen: at a final reading of the netlists, ``colload``'s held gate, which runs from the hold
   capacitor along the five sink gates, had no estimated wire load.
 - Fix: 3 fF of cparasitic on ``hold``, beside the 0.30 pF hold capacitor.
+
+OTA gain read low
+-----------------
+
+- Seen: the ``ota`` bench gave 75.6 dB at tt, where the same deck with a choke in place of its
+  servo resistor gives 77.5 dB, as two public SG13G2 OTA testbenches do (the loop-gain bench of
+  the JKU analog course and the open-loop bench of the IHP LDO example's OTA). Copies of each
+  corner's run deck with the old resistor read 1.67 to 2.74 dB below the choke.
+- Cause: the 1 MOhm servo resistor from out to inn loaded the OTA's output resistance of about
+  245 to 350 kOhm.
+- Fix: inn is held through a 1 MH choke, as the loop deck holds x, and the gain is read at 10 Hz,
+  where the choke costs under 0.001 dB. The bench reads 77.48 dB at tt and 75.14 dB at ff_hot.
+
+Heavy line in the loop deck
+---------------------------
+
+- Seen: a deck cannot change the subcircuit of an instance, so the heavy line cannot replace the
+  open column's own line by name. Taking the bench's line to zero pixels and joining
+  ``column_line_heavy`` beside it gave 2.3 pA of line leakage instead of about 33 pA, because
+  ngspice accepts m=0 without scaling the device as expected.
+- Fix: the last case of the loop deck sets the defaults of ``column_line`` to the heavy line's
+  values with ``alterparam`` and a ``reset``. A copy of the deck with ``column_line_heavy``
+  written into the netlist gave the same phase margin (60.924 deg at tt).
+- Seen: the ``reset`` that applies the new values reloads the circuit and drops the deck's
+  ``option gmin=1e-15`` and every earlier ``alter``.
+- Fix: the heavy case runs last and sets both again.
+
+Saturation bounds on the extraction
+-----------------------------------
+
+- Seen: the loop bench's margins against its fixed saturation bounds give M14 17.6 mV at ss_cold,
+  while the schematic's own V_DSsat gives it 73.4 mV there (``loop`` and ``loop_schematic``).
+- Cause: each fixed bound is the largest V_DSsat over the corners, which is at ff_hot for every
+  device, and V_DSsat is about 50 mV lower at ss_cold. The node-based V_DS of the extraction agrees
+  with the schematic's device lines within 2 mV at every case and corner.
+- Nothing was changed. Both figures are printed, and a margin row must say which one it judges.
+
+DRC of wide lines
+-----------------
+
+- Seen: a test layout with two 0.5 um Metal2 lines 0.23 um apart over 5 um (M2.e asks 0.24 um)
+  and two 0.4 um Metal1 lines 0.20 um apart (M1.e asks 0.22 um) gave no error from the kit's
+  KLayout main deck (flat, back end only) or from its maximal deck. ``layout/rules.py`` counts
+  both.
+- Cause: the deck's Metal1 rules take the space from each metal to its own wide part
+  (``metal1_drw.sep(m1_e_l1, ...)``) with KLayout's shielding on, so the wide line shields the
+  pair from itself.
+- Fix: none in the kit. The project's count stands in and judges the core (``wide_metal_spacing``),
+  and ``signoff/pending`` keeps the gap open as a tool row. The LU.b measurement left
+  ``layout/rules.py``, because signoff's DRC runs the kit's LU.b.
