@@ -4,6 +4,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from coupling import NetlistError, subcircuit  # noqa: E402
+
 # GDS LAYERS
 # Numbers as in the kit's KLayout DRC deck
 METAL1 = (8, 0)
@@ -67,20 +70,10 @@ def region(layout, cell, layer):
 
 def check_netlist(path, cell):
     """Every port of the top cell's subcircuit in a SPICE netlist must be labelled in the top cell."""
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"{path}: no such file")
-    lines = []
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    heads = [line.split() for line in lines if line.lower().startswith(".subckt ")]
-    ports = next((words[2:] for words in heads if words[1].lower() == cell.name.lower()), None)
-    if ports is None:
-        raise RuleError(f"{path}: no subcircuit {cell.name}")
-    ports = [port for port in ports if "=" not in port]
+    try:
+        ports, _ = subcircuit(path, cell.name)
+    except NetlistError as error:
+        raise RuleError(str(error)) from None
 
     layout = cell.layout()
     texts = {shape.text_string.lower() for index in layout.layer_indexes()
