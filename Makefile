@@ -91,6 +91,14 @@ model-params:
 	signoff sim $(MODEL_CONFIG) model --corner tt
 	$(PYTHON) model/model_sweep.py params $(MODEL_RUNS)/tt/column_model.params model/params/tt.params
 
+# SUPPLY RIPPLE
+# No row judges supply rejection, so signoff run leaves the bench out. It runs here at every
+# corner, and the datasheet's table reads its logs.
+SUPPLY_JOBS ?= 4
+.PHONY: supply
+supply:
+	signoff sim -j $(SUPPLY_JOBS) signoff/lemcds.toml supply
+
 # NULLING RESISTOR OVER CORNERS
 # The built OTA, M12 with its gate on vdd and a fixed rppd on the schematic loop bench at every
 # corner, each from its own configuration under build/compensation, tabled in doc/compensation.rst.

@@ -117,37 +117,39 @@ def layout_checks(runs=ROOT / "build/signoff"):
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 # PRINTED FIGURES
-# (bench, log, figures, title, the sentence before the table), each from the lemcds run
+# (bench, log, figures, run folder, title, the sentence before the table). Benches that no row
+# uses are left out of signoff run, so their figures come from a signoff sim of their own.
 GRIDS = (
     ("model", "command.log",
      ("gain", "offset_mv", "slew_v_per_us", "tau_ns", "wake_ns", "droop_uv_per_us", "noise_uv", "error_mv"),
-     "Model parameters",
+     "lemcds", "Model parameters",
      "The model's parameters and its error on the settled output, as the ``model`` bench printed them."),
     ("column", "post.log", ("hv_gate_max_v", "reset_order_ns", "reset_next_sig_shift_mv"),
-     "Column bench",
+     "lemcds", "Column bench",
      "The largest gate voltage of the pixel's hv devices, and, for the sequencer reset in the pixel reset "
      "pulse, the time from the pixel reset's fall to sel's fall and the next row's signal level against "
      "the undisturbed row's (``column`` bench)."),
     ("settle", "post.log",
      ("error_mv", "error_droop_free_mv", "out_slope_uv_per_us", "hold_us", "column_sample_mv", "column_settled_ns"),
-     "Settle bench",
+     "lemcds", "Settle bench",
      "The settling error with the leakage droop fitted out, the output's droop and the hold for 0.5 mV at "
      "that slope, and the column at the fall of az_early against its settled value, with how long before "
      "the sample it came within 0.25 mV (``settle`` bench)."),
     ("gain", "post.log", ("cds_gain", "dark_mv"),
-     "Gain bench",
+     "lemcds", "Gain bench",
      "The CDS gain and the dark level, the output at zero column step less vref (``gain`` bench)."),
     ("supply", "post.log", ("vdd_mv", "vdd_any_phase_mv", "vpix_mv", "vpix_any_phase_mv", "vpix_ripple_mv"),
-     "Supply bench",
+     "lemcds.sim.supply", "Supply bench",
      "The largest change of out at valid for 10 mV of 1 MHz ripple on each supply, over four phases and at "
      "the worst phase of a sine fitted to them, and the vpix ripple that keeps out within 0.5 mV, scaled "
-     "from the worst of the four phases (``supply`` bench)."),
+     "from the worst of the four phases (``supply`` bench, from ``make supply``, a ``signoff sim`` of that "
+     "bench at every corner, because no row uses it)."),
     ("loop", "post.log", ("pm_deg", "pm_az_heavy_deg", "bw_mhz", "margin_min_mv"),
-     "Loop bench",
+     "lemcds", "Loop bench",
      "The phase margin on the benches' line and in autozero on a 2 pF, 479-pixel line, and the least "
      "saturation margin against the fixed bounds of the extracted core's guard (``loop`` bench)."),
     ("ota", "post.log", ("gain_low_db", "gain_high_db", "margin_min_mv"),
-     "OTA bench",
+     "lemcds", "OTA bench",
      "The OTA's open-loop gain with out at 0.30 and 0.80 V and the least V_DS - V_DSsat of its signal path "
      "over both levels, on the schematic (``ota`` bench)."),
 )
@@ -170,11 +172,12 @@ def printed_figures(path):
     return figures
 
 
-def corner_figures(runs, bench, log, names):
-    """Rows of named figures at each corner, from one bench's logs of the lemcds run."""
+def corner_figures(runs, bench, log, names, run="lemcds"):
+    """Rows of named figures at each corner, from one bench's logs of the lemcds run, or of another
+    run folder such as a signoff sim's."""
     rows = []
     for corner in CORNERS:
-        figures = printed_figures(Path(runs) / "lemcds" / "spec" / bench / corner / log)
+        figures = printed_figures(Path(runs) / run / "spec" / bench / corner / log)
         missing = [name for name in names if name not in figures]
         if missing:
             raise TableError(f"{bench} at {corner} printed no {missing}")
@@ -217,7 +220,7 @@ def write_rst(path, entries, checks, grids):
         lines += [f"   * - {check}", f"     - {status}", f"     - {text or '-'}",
                   f"     - signoff run signoff/{name}.toml"]
     lines += ["", "Further figures that the benches of ``signoff run signoff/lemcds.toml`` printed at each corner."]
-    for (_, _, figures, title, text), rows in grids:
+    for (_, _, figures, _, title, text), rows in grids:
         lines += ["", text, ""] + rst_grid(title, ["Corner"] + list(figures), rows)
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -239,7 +242,7 @@ def main():
     args = parser.parse_args()
     try:
         entries = results(runs=args.runs)
-        grids = [(grid, corner_figures(args.runs, *grid[:3])) for grid in GRIDS]
+        grids = [(grid, corner_figures(args.runs, *grid[:3], run=grid[3])) for grid in GRIDS]
         write_rst(args.rst, entries, layout_checks(args.runs), grids)
         update_readme(args.readme, entries)
     except (TableError, KeyError, OSError) as error:

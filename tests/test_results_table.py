@@ -64,3 +64,14 @@ def test_every_row_of_the_configurations_has_a_source():
     for config in results_table.CONFIGS:
         for row in results_table.read_config(ROOT / config):
             assert row["bench"] in results_table.SOURCES, row["name"]
+
+
+def test_corner_figures_of_another_run(tmp_path):
+    for corner in results_table.CORNERS:
+        folder = tmp_path / "lemcds.sim.supply/spec/supply" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "command.log", folder / "post.log")
+    rows = results_table.corner_figures(tmp_path, "supply", "post.log", ["gain"], run="lemcds.sim.supply")
+    assert [row[1] for row in rows] == ["1.995"] * 4
+    with pytest.raises(results_table.TableError):
+        results_table.corner_figures(tmp_path, "supply", "post.log", ["gain"])
