@@ -96,7 +96,8 @@ Ports
      - CDS output, 0.30 to 0.80 V, into 0.5 pF
    * - col
      - inout
-     - column line, 1 pF of wire and 239 idle pixels in every bench
+     - column line, 1 pF of wire and 239 idle pixels in every bench, at most 1.83 pF with 439 idle
+       pixels (see Column line)
    * - diode
      - inout
      - photodiode node of the selected pixel, where a bench attaches its photodiode model
@@ -163,7 +164,8 @@ fall of pd, one clock after the synchronised start edge.
 
 A fall of start before valid lets the row finish with valid high for one clock. Start held high
 keeps the hold, and out then drifts by the leakage into x over Cf (the ``droop_uv_per_us`` model
-parameter below), so the next stage should sample at valid. A start pulse that rises during a row
+parameter below). At ff_hot out has moved 0.5 mV 9.0 us after valid, at tt 57 us after it
+(``hold_us`` in the settle bench table below), so the next stage should sample at valid. A start pulse that rises during a row
 is ignored, and after reset a row needs start low first.
 
 rst_n takes rst and valid low at once and stops the row on the next clock edge. The other outputs
@@ -197,6 +199,63 @@ analysis and its devices are silent in transient.
 
 .. image:: figures/noise_spectrum.png
    :width: 80%
+
+Column line
+-----------
+
+The column line must settle before az_early falls, because the signal level is sampled there.
+The settle bench runs the same readout a second time with az_early, and everything after it,
+3 us later, and takes the column just before that late sample as its settled value. The project
+row ``column_at_sample`` holds the column at the normal sample within 0.25 mV of it. On the
+benches' line (1 pF of wire, 239 idle pixels) the worst is 0.080 mV at ss_hot. A scratch sweep of
+the settle deck over the line (design notes) gives the heaviest line that holds.
+
+.. list-table:: Column at the sample against the line (settle deck, scratch sweep)
+   :header-rows: 1
+
+   * - Line
+     - ss_cold
+     - ss_hot
+     - tt
+     - ff_hot
+   * - 1 pF, 239 idle pixels (benches)
+     - 0.063 mV
+     - 0.080 mV
+     - 0.009 mV
+     - 0.008 mV
+   * - 1.83 pF, 439 idle pixels
+     - 0.246 mV
+     - 0.216 mV
+     - not run
+     - not run
+   * - 2 pF, 479 idle pixels
+     - 0.287 mV (misses)
+     - 0.236 mV
+     - 0.080 mV
+     - 0.006 mV
+
+Lines up to 1.83 pF of wire with 439 idle pixels (a column of 440 rows) are supported. A 2 pF,
+479-pixel line is sampled 0.287 mV short at ss_cold, 0.515 mV at out.
+
+Supply rejection
+----------------
+
+The ``supply`` bench adds 10 mV of 1 MHz ripple to vdd, then to vpix, at four phases against pd
+release, with the logic buffers on a clean supply, and compares out at valid with a clean
+readout. The figures per corner are in the supply bench table under Characteristics.
+
+- Ripple on vdd moves out by under 0.07 mV at every corner.
+- Ripple on vpix moves out by up to 10.6 mV over the four phases and 11.6 mV at the worst phase
+  of a sine fitted to them (ff_hot). The 3T pixel's soft reset follows vpix during the reset pulse
+  and the follower carries it onto the column, which the CDS stage amplifies by 2.
+- out stays within 0.5 mV at valid for a vpix ripple under about 0.47 mV at 1 MHz, scaled
+  linearly from the worst of the four phases (0.43 mV from the worst phase). The pixel supply
+  must be filtered to that.
+
+The gain bench also prints the dark level, out at zero column step less vref, from the line
+through its two readouts: 0.9 to 2.2 mV over the corners. The extracted coupling from x to out
+and ota_out is 0.95 fF (``x_out_coupling`` in the core configuration, at most 2 fF). 4.6 fF would
+move the gain by 0.017 and the dark level by 3.8 mV.
 
 Model
 -----
@@ -234,7 +293,14 @@ Limits and open points
 - The sequencer is routed on its own and is not part of the drawn core. The flow's own LVS is
   left out because it fails as installed, and its DRC (density and fill only, as the block has no
   fill) is not judged.
-- The kit's DRC deck misses spacing violations between two wide lines, so ``layout/rules.py``
-  counts them. The layout leaves empty area and has not been compacted.
-- ``signoff/pending`` lists what is not met or not built. It is empty at this revision, and both
-  configurations give SIGNOFF PASS.
+- The kit's DRC deck, as signoff runs it, misses spacing violations between two wide lines, so
+  ``layout/rules.py`` counts them (``wide_metal_spacing``), and ``signoff/pending`` keeps the gap
+  as a tool row. The layout leaves empty area and has not been compacted.
+- The least saturation margin of the OTA's signal path is M14's, 50.0 mV against its own V_DSsat
+  over out 0.30 to 0.80 V (``ota`` bench, ss_hot). Against the fixed bounds that guard the
+  extracted core it reads 17.6 mV at ss_cold (``loop`` bench), because those bounds are the
+  largest V_DSsat over the corners. No row judges either figure yet.
+- Autozero on a 2 pF, 479-pixel line keeps 57.8 deg of phase margin at ff_hot
+  (``pm_az_heavy_deg``), against 61.4 deg on the benches' line.
+- ``signoff/pending`` lists what is not met or not built: the two tool rows and the locked rows of
+  the drawn bias and the drawn column load, which are not drawn yet.

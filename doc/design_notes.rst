@@ -682,7 +682,7 @@ Rounded meas results
 Other differences of the old computation:
 
 - ``bias_us`` took the last sample outside the 1% band, up to one time step (1 ns) early. The
-  Python figure interpolates the entry into the band, as ``wake.bias_us`` in measure.py does.
+  Python figure interpolates the entry into the band, as ``wake.bias_us`` in measure_settle.py does.
 - ``meas avg`` is not the trapezoid rule over its window. On a piecewise-linear ramp whose mean
   over 0.25 to 0.95 us is 0.921, it gave 0.941 with the window end moved to the next sample.
   The Python averages use ``measure.average``. Only ``pixel.pd_vpix_na`` moved in its fifth digit.
@@ -852,3 +852,53 @@ DRC of wide lines
 - Fix: none in the kit. The project's count stands in and judges the core (``wide_metal_spacing``),
   and ``signoff/pending`` keeps the gap open as a tool row. The LU.b measurement left
   ``layout/rules.py``, because signoff's DRC runs the kit's LU.b.
+
+Column at the sample
+--------------------
+
+- Seen: the first guard of the late-sample run found the late column still moving 1.07 mV at tt
+  just before its own sample.
+- Cause: the az_early edge couples through Cin into the follower and pulls col down by 0.8 to
+  1.3 mV in the last 0.2 ns before the crossing, in both runs alike.
+- Fix: both runs read the column 1 ns ahead of their own crossing, where they agree to 0.1 uV
+  before the first sample. Reading at the crossing itself gives 0.0614 mV against 0.0627 mV at
+  ss_cold.
+- Seen: when all three flash rescales of the settle deck miss the step's tolerance, ``i_flash``
+  holds a flash that never ran.
+- Fix: the deck keeps the flash of its last run, and the late run uses it.
+- Seen: a 2 pF, 479-pixel line is sampled 0.287 mV short at ss_cold (0.515 mV at out), against
+  0.25 mV (scratch copy of the settle deck with ``column_line`` parameters, swept with
+  ``signoff sim --at``). The benches' own line gives 0.063 mV at ss_cold and 0.080 mV at ss_hot.
+- Nothing was changed in this release. The heaviest line that holds is 1.83 pF of wire with 439
+  idle pixels (0.246 mV at ss_cold, 0.216 mV at ss_hot), and the datasheet states it. The heavy
+  line holds at ss_hot (0.236 mV), tt (0.080 mV) and ff_hot (0.006 mV).
+- At ff_hot the figure is mostly the settled column's slow fall, about 3 uV/us, over the 3 us
+  between the samples, which CDS removes.
+
+Longest hold, corrected
+-----------------------
+
+- Seen: the README stated that the held sink gate keeps the settle figure for 32 us after park
+  falls. That figure counts the held gate alone. At ff_hot out drifts 56 uV/us from the leakage
+  into x, so it has moved 0.5 mV 9.0 us after valid.
+- Fix: the settle bench prints ``hold_us``, the time for 0.5 mV at the output's own slope, per
+  corner (9.0 us at ff_hot, 57 us at tt, 60 us at ss_hot, 269 us at ss_cold), and the docs state
+  it. A slope under 1 uV/us is below what the 2 us window resolves, and is printed as 500 us, a
+  lower bound.
+
+Supply ripple bench
+-------------------
+
+- Seen: the first supply run printed only a guard, with the final out at 0.0139 V against
+  0.2956 V.
+- Cause: ``benches/include/supplies.spice`` also holds the vcm and vref references. Leaving it
+  out, so that the deck could carry rippled sources, left vcm at 8 mV.
+- Fix: ``benches/supply.sp`` carries its own rippled vdd and vpix and repeats the two reference
+  lines.
+- Seen: out at valid is linear in a small ripple, so four phases sample c + a cos phi + b sin phi.
+  At tt the worst of the four vpix phases is 10.4 mV, while the fitted sine peaks at 11.5 mV.
+- Fix: the bench also prints the worst over any phase from that fit (``vpix_any_phase_mv``).
+- The vpix figures are the pixel's, not the CDS stage's. The soft reset follows vpix during the
+  reset pulse and moves the column step by about 5 mV for 10 mV of ripple, which the stage
+  amplifies by 2. The vdd figures (tens of microvolts) are near the solver's tolerance, 30 uV on
+  0.3 V at reltol 1e-4, and are best read as under 0.07 mV.

@@ -7,7 +7,8 @@ came from a later reading of the plan, and the OTA's first-stage change was made
 separate review of those changes, which saw only the requirements, the plan and the netlists,
 gave cases 19 to 22. The landed column was then read netlist by netlist and simulated bench by
 bench (cases L1 to L8), and the plan's changes after it were reviewed by reading and arithmetic
-(cases P1 to P8). The last column names the bench or test that now covers each case.
+(cases P1 to P8). A review of the drawn core and the release, with its own runs, gave cases R1 to
+R11. The last column names the bench or test that now covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +34,7 @@ bench (cases L1 to L8), and the plan's changes after it were reviewed by reading
      - serious
      - The photocurrent is a flash that ends before the readout, and the column must stay within
        0.05 mV from amp + 1 us to amp + 5 us.
-     - ``settle``, ``gain``, ``wake`` guards in ``benches/measure.py``, with tests
+     - ``settle``, ``gain``, ``wake`` guards in ``benches/measure_settle.py``, with tests
    * - 3
      - A dead circuit passes: bias current 0 is within 1% of its final value, and a stuck out equals
        its own late value.
@@ -179,7 +180,7 @@ bench (cases L1 to L8), and the plan's changes after it were reviewed by reading
      - ``settle_us`` is the time from pd release until out stays within 0.5 mV of its own final
        value. The old comparison is printed as ``match_us`` and judged by the project row
        ``wake_match``, so the later of the two is held to 2 us.
-     - ``wake`` bench at every corner; ``tests/test_measure.py`` (waveform pairs whose two times
+     - ``wake`` bench at every corner; ``tests/test_measure_settle.py`` (waveform pairs whose two times
        differ, in both orders)
    * - L2
      - The bias reference's noise reached the column through the sink gate at full bandwidth,
@@ -194,9 +195,9 @@ bench (cases L1 to L8), and the plan's changes after it were reviewed by reading
        power and is the same in both samples well below 1/T.
      - serious
      - Each spectrum is weighted by 2 sin^2(pi f T) below 1/(2T) and 1 above, T = 1.1 us, in
-       ``benches/measure.py``. The unweighted sum is printed beside it. The row is met (third
+       ``benches/measure_noise.py``. The unweighted sum is printed beside it. The row is met (third
        attempt, see the design notes).
-     - ``noise`` bench; ``tests/test_noise.py`` (flat and 1/f spectra, T off by 2, missing or
+     - ``noise`` bench; ``tests/test_measure_noise.py`` (flat and 1/f spectra, T off by 2, missing or
        garbled spectrum)
    * - L4
      - At ss_cold the settle error is a few microvolts, which signoff read as a value without its
@@ -214,9 +215,9 @@ bench (cases L1 to L8), and the plan's changes after it were reviewed by reading
        noise weighting) had no known-answer tests.
      - minor
      - The ota gain, both operating-point guards, the noise weighting and a repeat of the noise
-       deck's Cx moved into ``benches/measure.py``, and the block benches' figures into
+       deck's Cx moved into the measurement modules (``benches/measure_*.py``), and the block benches' figures into
        ``benches/blocks/figures.py``. The decks only write waveforms and levels.
-     - ``tests/test_measure.py``, ``tests/test_noise.py``, ``tests/test_block_figures.py``
+     - ``tests/test_measure_*.py``, ``tests/test_block_figures.py``
    * - L7
      - With vpix ramped in 20 ns while vdd is at 0 V, both level shifters stopped at mid-level and
        drew 95 uA from vpix at tt, 162 uA at ff_hot.
@@ -247,7 +248,7 @@ bench (cases L1 to L8), and the plan's changes after it were reviewed by reading
      - The loop and noise decks guard the OTA from labelled nets (``ota_guard``), take Cx from an AC
        measurement at x, and place the core themselves so that signoff maps the probes. Device
        checks stay in the schematic loop bench.
-     - ``loop``, ``noise`` and ``loop_schematic`` benches; ``tests/test_measure.py``
+     - ``loop``, ``noise`` and ``loop_schematic`` benches; ``tests/test_measure_loop.py``
    * - P3
      - A kind analog configuration must include locked limits.
      - serious
@@ -279,3 +280,96 @@ bench (cases L1 to L8), and the plan's changes after it were reviewed by reading
      - minor
      - M12 is drawn as six 0.4 um fingers beside M11, in the same orientation.
      - LVS of ``signoff/core.toml`` (M12 with ng 6)
+
+Review of the drawn core and the release
+----------------------------------------
+
+The release was run on a clean clone, its netlists, layout, figures and waveforms were read, five
+cases that no bench covered were simulated on the extracted core, and the OTA was measured with
+two public SG13G2 OTA testbenches ported to its ports. Cases R1 to R11 came from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit's DRC deck, as signoff runs it, passes two wide lines closer than Mn.e, Mn.f, M1.e,
+       M1.f or TM2.bR allow, and no pending row said so.
+     - serious
+     - A ``tool:`` row in ``signoff/pending`` (``wide_metal_spacing``) states what was seen on a
+       test layout, and the count of ``layout/rules.py`` stands in.
+     - ``signoff/pending``, printed by every run; the core's ``wide_metal_spacing`` row;
+       ``tests/test_rules.py``
+   * - R2
+     - signoff's table labels every row of the models configuration "met on the schematic",
+       including rows that simulate the core's extraction.
+     - minor
+     - A ``tool:`` row (``source_labels``). The README and datasheet tables keep their own source
+       column.
+     - ``signoff/pending``; ``benches/results_table.py`` with ``tests/test_results_table.py``
+   * - R3
+     - ``layout/rules.py`` measured LU.b again, a check that signoff's DRC makes.
+     - minor
+     - The LU.b measurement, its row and its tests left the project.
+     - ``signoff run signoff/core.toml`` (the kit's LU.b in its DRC)
+   * - R4
+     - The OTA bench held inn through 1 MOhm from out, which loaded the output and read the gain
+       1.7 to 2.7 dB low.
+     - minor
+     - inn is held through a 1 MH choke, and the gain is read at 10 Hz at both output levels.
+     - ``ota`` bench (``gain_low_db``, ``gain_high_db``) at every corner
+   * - R5
+     - The column settled only 68 ns before its sample at ss_cold, and a 2 pF, 479-pixel line was
+       sampled 0.32 mV short, which no bench saw.
+     - serious
+     - A late-sample run in the settle deck gives the column's settled value. The project row
+       ``column_at_sample`` holds the column within 0.25 mV of it, and the datasheet states the
+       heaviest line that holds (1.83 pF, 439 idle pixels).
+     - ``settle`` bench at every corner (``column_sample_mv``, ``column_settled_ns``);
+       ``tests/test_measure_settle.py``; the line sweep in the design notes
+   * - R6
+     - A 20 um run of x beside out would move the gain by 0.017 and the dark level by 3.8 mV, and
+       the one-point figures could not see it.
+     - serious
+     - The ``coupling`` bench reads the extraction, and the project row ``x_out_coupling`` holds x
+       to out and ota_out to 2 fF. The gain bench prints the dark level.
+     - ``signoff run signoff/core.toml``; ``gain`` bench (``dark_mv``); ``tests/test_coupling.py``
+   * - R7
+     - The README stated a hold of 32 us, while out moves 0.5 mV 9 us after valid at ff_hot.
+     - minor
+     - The settle bench prints the hold for 0.5 mV at the output's own slope, and the docs state
+       it per corner.
+     - ``settle`` bench (``hold_us``)
+   * - R8
+     - 10 mV at 1 MHz on vpix moves out at valid by about 10 mV, and nothing stated the pixel
+       supply's ripple.
+     - serious
+     - A supply bench puts the ripple on vdd, then on vpix, at four phases against pd release, with
+       the logic buffers on a clean supply. The datasheet states the vpix ripple that keeps out
+       within 0.5 mV.
+     - ``supply`` bench at every corner; ``tests/test_measure_supply.py``
+   * - R9
+     - At ss_cold the cascode M14 sits a few tens of millivolts above its saturation bound, and no
+       bench printed the margins.
+     - minor
+     - The ota and schematic loop benches print each device's V_DS - V_DSsat over out 0.30 to
+       0.80 V, and the loop bench the margin against its fixed bounds. No row judges them yet.
+     - ``ota``, ``loop`` and ``loop_schematic`` benches (``margin_*_mv``);
+       ``tests/test_measure_loop.py``
+   * - R10
+     - Autozero phase margin falls to 57.9 deg at ff_hot on a 2 pF, 479-pixel line.
+     - minor
+     - The loop deck runs autozero on that line as a case of its own, printed apart from
+       ``pm_deg``.
+     - ``loop`` and ``loop_schematic`` benches (``pm_az_heavy_deg``)
+   * - R11
+     - At ff_hot the settle figure is leakage droop, not settling.
+     - minor
+     - The row stays as defined. The droop-free error, against a line fitted from amp + 2 us to
+       amp + 5 us, is printed beside it.
+     - ``settle`` bench (``error_droop_free_mv``)

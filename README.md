@@ -51,8 +51,9 @@ start low ends it: valid falls, amp stays closed for one more clock so that out 
 next stage lets go of it, and then the column sleeps with pd high, S_az, S_ref and S_park closed,
 and out and x parked at vcm. A start pulse that rises during a row is ignored, and after reset a
 row needs start low first. During a long hold out drifts by the leakage into x over Cf, 56 uV/us
-at ff_hot (`settle` bench, `out_slope_uv_per_us`, which the model takes as its droop), so the
-next stage should sample at valid. rst_n takes rst and valid low at once and stops the row on
+at ff_hot (`settle` bench, `out_slope_uv_per_us`, which the model takes as its droop), so it has
+moved 0.5 mV 9.0 us after valid there (`hold_us`: 57 us at tt, 60 us at ss_hot, 269 us at
+ss_cold). The next stage should sample at valid. rst_n takes rst and valid low at once and stops the row on
 the next clock edge, and the other outputs reach sleep on the third edge through a synchroniser,
 so the pixel reset is off before sel falls and pd parks the column.
 
@@ -87,7 +88,7 @@ those runs' tables by `benches/results_table.py` (`make datasheet`), which also 
 | Phase margin of the CDS feedback loop, autozero and amplify phases | at least 55 deg | 61.373 deg | ff_hot | extracted core | met |
 | Phase margin of the CDS feedback loop, autozero and amplify phases, on the schematic netlists with estimated wire loads | at least 55 deg | 63.758 deg | ff_hot | schematic | met |
 | Closed-loop bandwidth of the CDS stage in the amplify phase | at least 3 MHz | 4.3448 MHz | ss_hot | extracted core | met |
-| OTA open-loop DC gain over the output range | at least 70 dB | 73.467 dB | ff_hot | schematic | met |
+| OTA open-loop DC gain over the output range | at least 70 dB | 75.137 dB | ff_hot | schematic | met |
 | Power-down release to an output settled within 0.5 mV | at most 2 us | 1.4964 us | ss_hot | extracted core | met |
 | Power-down release to a bias current within 1% of its final value | at most 2 us | 0.44364 us | ss_hot | extracted core | met |
 | Input-referred column noise, rms, without photodiode reset noise (estimate from .noise) | at most 250 uV | 242.13 uV | ff_hot | extracted core (.noise estimate) | met |
@@ -105,6 +106,7 @@ those runs' tables by `benches/results_table.py` (`make datasheet`), which also 
 | Sequencer routed with the stock flow: violations | at most 0 | 0 | worse of slow and fast | sequencer routed by the stock flow | met |
 | Sequencer worst setup slack, slow and fast, 5% derate | at least 0 ns | 39.203 ns | worse of slow and fast | sequencer routed by the stock flow | met |
 | Sequencer worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1023 ns | worse of slow and fast | sequencer routed by the stock flow | met |
+| Column at the fall of az_early against its settled value from a run sampled 3 us later | at most 0.25 mV | 0.080041 mV | ss_hot | extracted core | met |
 | Power-down release until out agrees within 0.5 mV with the same readout taken awake | at most 2 us | 0.60625 us | ss_cold | extracted core | met |
 | Lowest voltage of the summing node x from the first wake on, over sleep, wake and readout | at least -10 mV | 126.07 mV | ff_hot | extracted core | met |
 | Row after a sequencer reset during the pixel reset pulse, read against the undisturbed row's gain at its own column step | at most 0.5 mV | 0.14047 mV | ss_hot | extracted core | met |
@@ -112,8 +114,8 @@ those runs' tables by `benches/results_table.py` (`make datasheet`), which also 
 | Column load reference current at the fall of park against its final value, where the sink's gate is held for the row | at most 1 % | 2.176e-06 % | ss_hot | schematic | met |
 | Pixel supply current of both level shifters with vdd at 0 V after a 20 ns vpix ramp | at most 1 uA | 0.00011838 uA | ff_hot | schematic | met |
 | CDS gain of the drawn core alone, extracted, its bias from a bench reference | at least 1.96, at most 2.04 | 1.9952 | ff_hot | extracted core | met |
-| Largest distance from an N+ area outside a well to a substrate tie (LU.b) | at most 20 um | 6.021 um | tt | drawn layout | met |
 | Wide-line spacing violations on Metal1 to Metal5 and TopMetal2 | at most 0 | 0 | tt | drawn layout | met |
+| Wire capacitance from the summing node x to out and ota_out in the core's extraction | at most 2 fF | 0.94706 fF | tt | extracted core | met |
 <!-- end of results -->
 
 The core passes the kit's DRC with no error and matches its schematic in LVS. The noise figure
@@ -129,9 +131,33 @@ LVS). At vpix 3.6 V the hv gates of the pixel see about 3.62 V (`column` bench, 
 process specification's 3.3 V maximum gate voltage for sg13_hv devices. Each block's shortest
 bench has run once, outside CI, at the crossings (ss, 0 C, 1.08 V with vpix 3.6 V; ff, 70 C,
 1.08 V with vpix 3.0 V; ss with bcs passives; ff with wcs passives), and every block met its rows
-there (design notes). The column sink's held gate keeps the settle row for 32 us after the fall of
-park at ff_hot. Everything not met or not built yet would be listed in `signoff/pending`, which
-CI prints. It is empty at this revision.
+there (design notes).
+
+Further figures are printed at every corner without a row of their own, and `doc/results.rst`
+tables them:
+
+- The column at the fall of az_early is within 0.25 mV of its settled value (project row
+  `column_at_sample`, from a second run sampled 3 us later) on lines of up to 1.83 pF of wire
+  with 439 idle pixels, 0.246 mV at ss_cold. A 2 pF, 479-pixel line is sampled 0.287 mV short at
+  ss_cold and misses (design notes, scratch sweep of the settle deck).
+- The dark level, out at zero column step less vref, is 0.9 to 2.2 mV (`gain` bench).
+- 10 mV of 1 MHz ripple on vdd moves out at valid by under 0.07 mV, and on vpix by up to 11.6 mV,
+  because the 3T pixel's soft reset follows vpix and the follower carries it onto the column
+  (`supply` bench). out stays within 0.5 mV for a vpix ripple under about 0.47 mV at 1 MHz, so the
+  pixel supply must be filtered.
+- With the leakage droop fitted out, the settling error 1 us after amp is at most 0.005 mV
+  (`error_droop_free_mv`). The 0.22 mV of the settle row at ff_hot is droop.
+- Autozero on a 2 pF, 479-pixel line keeps 57.8 deg of phase margin at ff_hot (`pm_az_heavy_deg`).
+- The least saturation margin of the OTA's signal path is M14's, 50.0 mV over out 0.30 to 0.80 V
+  against its own V_DSsat on the schematic (`ota` bench, ss_hot). Against the fixed bounds that
+  guard the extracted core it reads 17.6 mV at ss_cold (`loop` bench).
+
+`signoff/pending`, which CI prints, lists everything not met or not built yet, under keys of the
+project's own. Two of its rows start with 'tool:'. The kit's DRC deck, as signoff runs it, passes
+wide lines closer than the wide-line rules allow, so the count of `layout/rules.py` stands in
+(`wide_metal_spacing`), and signoff's own table calls every row of the models configuration "met
+on the schematic", so the table above keeps its own source column. The other two rows hold the
+locked rows of the drawn bias and the drawn column load, which are not drawn yet.
 
 ## Netlists
 
@@ -172,7 +198,11 @@ on) are labelled in the top cell. `doc/figures/core_layout.png` is drawn from th
 The project needs the machine's `signoff` command, which judges the benches against the locked
 limits in `signoff/lemcds.limits.toml` (the whole column, kind models) and
 `signoff/core.limits.toml` (the drawn core alone, kind analog, with its DRC, LVS and the
-`core_gain` row). Its last line is the verdict, and only `SIGNOFF PASS`
+`core_gain` row). `signoff/core.toml` adds the project's rows on the drawn core: the wide-line
+count of `layout/rules.py` and the extracted coupling from x to out and ota_out
+(`benches/coupling.py`, at most 2 fF). `signoff/bias.limits.toml` and
+`signoff/colload.limits.toml` are copied from the lock for blocks that are not drawn yet, and no
+configuration includes them. The last line of a signoff run is the verdict, and only `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that all that failed is on the pending list, and
 `SIGNOFF FAIL` means that something failed that is not.
 
@@ -206,7 +236,7 @@ empty HOME it took 591 s of wall time on an 8-core machine.
 | model/ | real-number column model, its replay and sweep testbenches, the sweep script, generated tt parameters |
 | tb/ | the sequencer's testbenches: start handshake, self-checking bench around the model, reset test |
 | flow/ | the sequencer's configuration, SDC and script for the stock OpenROAD flow |
-| benches/ | specification benches, block benches, shared bench netlists, `measure.py`, the model, logic and comparison benches, datasheet scripts |
+| benches/ | specification benches, block benches, shared bench netlists, the measurement modules (`measure.py` and one `measure_*.py` for each bench family), the model, logic and comparison benches, datasheet scripts |
 | tests/ | pytest tests, their cases, planted faults |
 | signoff/ | configurations, locked limits copies, pending list |
 | doc/ | datasheet, design review, design notes, generated results and sweeps, figures |
