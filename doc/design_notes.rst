@@ -902,3 +902,16 @@ Supply ripple bench
   reset pulse and moves the column step by about 5 mV for 10 mV of ripple, which the stage
   amplifies by 2. The vdd figures (tens of microvolts) are near the solver's tolerance, 30 uV on
   0.3 V at reltol 1e-4, and are best read as under 0.07 mV.
+
+Deck traps met with the new runs
+--------------------------------
+
+- Seen: after the ``reset`` that applies the late run's parameters, the settle deck saved every
+  node again, because ``reset`` drops the save list.
+- Fix: the late run saves its nodes again after the ``reset``. ``benches/model.py`` counts the
+  settle deck's save list to rewrite it, so the late run lists the same nodes in another order.
+  The flash loop's second and third runs still save every node, because a save after their
+  ``reset`` would change that count.
+- Seen: ``wrdata supply_vdd_$angle.dat`` stopped with "no such variable", because ngspice reads
+  ``$angle.dat`` as one name.
+- Fix: the supply deck writes ``{$angle}``.

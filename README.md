@@ -133,8 +133,9 @@ bench has run once, outside CI, at the crossings (ss, 0 C, 1.08 V with vpix 3.6 
 1.08 V with vpix 3.0 V; ss with bcs passives; ff with wcs passives), and every block met its rows
 there (design notes).
 
-Further figures are printed at every corner without a row of their own, and `doc/results.rst`
-tables them:
+The benches print further figures at every corner, and `doc/results.rst` tables them. Only the
+first below has a row. The `supply` bench has none, so `signoff run` leaves it out, and its
+figures come from `make supply`:
 
 - The column at the fall of az_early is within 0.25 mV of its settled value (project row
   `column_at_sample`, from a second run sampled 3 us later) on lines of up to 1.83 pF of wire
