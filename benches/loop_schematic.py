@@ -13,7 +13,7 @@ import ngspice_run  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 # The OTA's netlist comes from signoff ($SIGNOFF_NETLIST, the bench's cell), the other cells'
 # schematics from cells/.
-CELLS = ("pixel3t", "colload", "lshv", "tgate", "tgate_x", "trackbias", "cdscap", "bias", "core")
+CELLS = ("pixel3t", "colload", "lshv", "lshv_rst", "tgate", "tgate_x", "trackbias", "cdscap", "bias", "core")
 
 # Nets of the core in the open column of the loop deck
 CORE = "xo_core"

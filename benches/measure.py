@@ -46,7 +46,7 @@ def figures_of(args, folder):
         table = read_table(folder / "power.dat", ["time", "pd", "valid", "idd", "ipix"])
         return measure_column.power(table, args.vdd, args.vpix)
     if args.bench == "column":
-        names = ["time", "rst_n", "az_early", "valid", "col", "out", "vref", "x", "rst_hv", "sel_hv"]
+        names = ["time", "rst_n", "diode", "az_early", "valid", "col", "out", "vref", "x", "rst_hv", "sel_hv"]
         return measure_column.column(read_table(folder / "column.dat", names), half_vdd, args.vpix / 2)
     asleep = read_table(folder / "wake_asleep.dat", columns + ["ibias"])
     awake = read_table(folder / "wake_awake.dat", columns)

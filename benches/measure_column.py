@@ -27,6 +27,7 @@ X_FLOOR = -0.010         # V, lowest the summing node may go
 WAKE_TO_SAMPLE = 0.8e-6  # s, pd release to the fall of az_early
 ROWS = 6                 # rows of the column bench
 NORMAL_ROWS = (1, 3, 5)  # rows 2, 4 and 6; row 1 resets the pixel, row 3 is over-range
+EMPTIED_ROW = 2          # row 3, read after a flash that empties the photodiode
 RESET_ROW = 4            # row 5, cut by the sequencer's reset during the pixel reset pulse
 UNDISTURBED_ROW = 3      # row 4, the same exposure as row 6 with no reset before it
 NEXT_ROW = 5             # row 6, the first after the reset
@@ -38,9 +39,10 @@ def worst_gain(gains):
 
 
 def column(table, half_vdd, half_vpix):
-    """Gain of the whole column over its normal rows, (vref - out) / (V_rst - V_sig) at valid, and
-    the row after a sequencer reset: its reading against the undisturbed row's gain, and how long
-    the pixel reset was off before sel fell."""
+    """Gain of the whole column over its normal rows, (vref - out) / (V_rst - V_sig) at valid, the
+    lowest photodiode level under the emptying flash before row 3, and the row after a sequencer
+    reset: its reading against the undisturbed row's gain, and how long the pixel reset was off
+    before sel fell."""
     time = table["time"]
     samples = crossings(time, table["az_early"], half_vdd, rising=False)
     valids = crossings(time, table["valid"], half_vdd, rising=True)
@@ -72,6 +74,14 @@ def column(table, half_vdd, half_vpix):
     if x_min < X_FLOOR:
         raise Guard(f"summing node x fell to {x_min * 1e3:.1f} mV")
 
+    # ANTI-BLOOMING CLAMP
+    # An emptied photodiode sits below vdd less the reset device's threshold, so a level at or
+    # above vdd means the flash never emptied it.
+    flash = (time > row_valids[EMPTIED_ROW - 1][0]) & (time < samples[EMPTIED_ROW])
+    clamp = float(table["diode"][flash].min())
+    if clamp >= 2 * half_vdd:
+        raise Guard(f"photodiode no lower than {clamp:.3f} V before row {EMPTIED_ROW + 1}, not emptied")
+
     # SEQUENCER RESET
     resets = [instant for instant in crossings(time, table["rst_n"], half_vdd, rising=False) if instant > samples[0]]
     if len(resets) != 1 or not samples[RESET_ROW] < resets[0] < samples[NEXT_ROW]:
@@ -89,6 +99,7 @@ def column(table, half_vdd, half_vpix):
     figures = {"cycle_gain": worst_gain(gains)}
     figures.update({f"cycle_gain_row{row + 1}": levels[row]["gain"] for row in NORMAL_ROWS})
     figures["x_min_mv"] = x_min * 1e3
+    figures["diode_clamp_v"] = clamp
     figures["reset_row_error_mv"] = abs(reading_error) * 1e3
     figures["reset_order_ns"] = (unselected - reset_fall) * 1e9
     # the cut pixel reset leaves the next frame's signal level elsewhere

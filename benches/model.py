@@ -168,7 +168,7 @@ def main():
     try:
         extracted = core_is_extracted(netlist.read_text())
         source = ("the drawn core's extraction (capacitance only)" if extracted else "the core's schematic")
-        print(f"transistor readouts: {source}, with schematic pixel3t, colload, lshv and bias around it")
+        print(f"transistor readouts: {source}, with schematic pixel3t, colload, lshv, lshv_rst and bias around it")
         print(f"cells from {shown(netlist)}")
         for name, deck in RUNS:
             run_ngspice(folder, name, build_deck(name, deck, header, netlist, extracted))
@@ -178,7 +178,7 @@ def main():
             comments = [
                 f"corner {corner}: {os.environ.get('SIGNOFF_PROCESS', '?')}, {os.environ.get('SIGNOFF_TEMP', '?')} C, "
                 f"vdd {vdd} V, vpix {vpix} V",
-                f"netlist: {source}, schematic pixel3t, colload, lshv and bias ({shown(netlist)})",
+                f"netlist: {source}, schematic pixel3t, colload, lshv, lshv_rst and bias ({shown(netlist)})",
                 "gain, offset_mv: gain bench readouts of about 50 and 250 mV (benches/gain.sp), droop removed",
                 "slew_v_per_us, tau_ns: least-squares fit of the amplify phase of the settle bench (benches/settle.sp)",
                 "ota_offset_mv: x - vcm 5 ns before the fall of az_early, settle bench",

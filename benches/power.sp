@@ -18,9 +18,10 @@ set wr_vecnames
 save v(pd) v(valid) i(Vdd) i(Vpix)
 * The sequencer's outputs are undefined in the operating point, which then fails to converge at
 * some corners, so the run starts from zero with every supply applied and the sequencer in reset.
-* The time step is held to 1 ns: the cosimulated sequencer cannot step back, and a longer step
-* that ngspice rejects at a clock edge left the two out of step and stopped the run.
-tran 2n 13u 0 1n uic
+* The time step is held to 0.5 ns: the cosimulated sequencer cannot step back, and a longer step
+* that ngspice rejects at a clock edge left the two out of step and stopped the run (at 1 ns, at
+* ff_hot, once the rst driver's low level moved to vdd).
+tran 2n 13u 0 0.5n uic
 let idd = -i(Vdd)
 let ipix = -i(Vpix)
 wrdata power.dat v(pd) v(valid) idd ipix

@@ -19,7 +19,7 @@ SOURCES = {
     "column": "extracted core", "offset": "extracted core", "linearity": "extracted core",
     "core_gain": "extracted core", "loop_schematic": "schematic", "ota": "schematic",
     "colload": "schematic", "lshv_powerup": "schematic", "rules": "drawn layout",
-    "coupling": "extracted core", "supply": "extracted core",
+    "coupling": "extracted core", "supply": "extracted core", "stress": "extracted core",
     "model": "model against the extracted core", "logic": "RTL in Icarus",
     "flow": "sequencer routed by the stock flow",
 }
@@ -124,11 +124,19 @@ GRIDS = (
      ("gain", "offset_mv", "slew_v_per_us", "tau_ns", "wake_ns", "droop_uv_per_us", "noise_uv", "error_mv"),
      "lemcds", "Model parameters",
      "The model's parameters and its error on the settled output, as the ``model`` bench printed them."),
-    ("column", "post.log", ("hv_gate_max_v", "reset_order_ns", "reset_next_sig_shift_mv"),
+    ("column", "post.log", ("hv_gate_max_v", "diode_clamp_v", "reset_order_ns", "reset_next_sig_shift_mv"),
      "lemcds", "Column bench",
-     "The largest gate voltage of the pixel's hv devices, and, for the sequencer reset in the pixel reset "
-     "pulse, the time from the pixel reset's fall to sel's fall and the next row's signal level against "
-     "the undisturbed row's (``column`` bench)."),
+     "The largest gate voltage of the pixel's hv devices, the photodiode's lowest level under the emptying "
+     "flash of row 3, and, for the sequencer reset in the pixel reset pulse, the time from the pixel reset's "
+     "fall to sel's fall and the next row's signal level against the undisturbed row's (``column`` bench)."),
+    ("stress", "command.log",
+     ("hv_max_v", "hv_max_full_v", "hv_max_empty_v", "hv_raw_max_v", "hv_over_rating", "hv_at_rating",
+      "hv_duty_max_pct", "diode_clamp_v", "soa_hv_warned", "soa_lv_warned"),
+     "lemcds", "Stress bench",
+     "The largest voltage across any sg13_hv device's terminals held for 10 ns, over both flashes and under "
+     "each, with the raw peak, the devices above the 3.3 V rating and within 10 mV of it, the largest share "
+     "of the 10 us row spent above it (3.31 V at tt), the emptied photodiode's clamp level, and the devices "
+     "that the kit's own check warned on V_GS, V_GD, V_GB or V_DS, sg13_hv and sg13_lv (``stress`` bench)."),
     ("settle", "post.log",
      ("error_mv", "error_droop_free_mv", "out_slope_uv_per_us", "hold_us", "column_sample_mv", "column_settled_ns"),
      "lemcds", "Settle bench",

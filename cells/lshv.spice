@@ -1,24 +1,28 @@
 .subckt lshv in out vdd vpix vss
 * INPUT INVERTER
-* switch only, L 0.26 um to keep the ff_hot leakage low
-Xin_n in_b in vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1
-Xin_p in_b in vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1
+* switch only, L 0.26 um to keep the ff_hot leakage low. Wide enough to drive the longer
+* pull-down's gate as fast as the 0.45 um one.
+Xin_n in_b in vss vss sg13_lv_nmos w=0.8u l=0.26u ng=1
+Xin_p in_b in vdd vdd sg13_lv_pmos w=1.6u l=0.26u ng=1
 
 * LATCH
+* Every sg13_hv device here and in the output inverter carries vpix across its oxide, so each is
+* drawn at L 0.5 um at least, the length that the 3.3 V rating holds for. The widths were swept
+* at tt, ss_cold and ff_hot until both edges came within 2% of the 0.45 um shifter's.
 * pull-downs see only vdd on their gates, so they are wide against the weak PMOS loads
-Xdown_inverted inverted in vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xdown_follow follow in_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+Xdown_inverted inverted in vss vss sg13_hv_nmos w=3.4u l=0.5u ng=1
+Xdown_follow follow in_b vss vss sg13_hv_nmos w=3.4u l=0.5u ng=1
 * narrow and long to lose against the pull-downs at ss, 0 C, vpix 3.6 V. The inverted side is
-* 10% wider to carry the keep-low gate below, so both edges stay within 2.5% of their old delays.
-Xup_inverted inverted follow vpix vpix sg13_hv_pmos w=0.33u l=1u ng=1
-Xup_follow follow inverted vpix vpix sg13_hv_pmos w=0.3u l=1u ng=1
+* 10% wider to carry the keep-low gate below.
+Xup_inverted inverted follow vpix vpix sg13_hv_pmos w=0.445u l=1u ng=1
+Xup_follow follow inverted vpix vpix sg13_hv_pmos w=0.405u l=1u ng=1
 * Without vdd both pull-downs are off, and a fast vpix ramp left the latch at mid-level with the
 * output inverter conducting. This pull-down, driven from inverted, settles the latch with out low
 * and only helps the input's pull-down, so it carries no standing current.
-Xkeep_low follow inverted vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+Xkeep_low follow inverted vss vss sg13_hv_nmos w=0.3u l=0.5u ng=1
 
 * OUTPUT INVERTER
 * switch only, sized for a row gate load of about 20 fF
-Xout_n out inverted vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xout_p out inverted vpix vpix sg13_hv_pmos w=2u l=0.45u ng=1
+Xout_n out inverted vss vss sg13_hv_nmos w=0.95u l=0.5u ng=1
+Xout_p out inverted vpix vpix sg13_hv_pmos w=1.9u l=0.5u ng=1
 .ends

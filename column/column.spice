@@ -19,7 +19,7 @@ Xcds col out ota_out x vcm vref vbp pd park az_early az amp vdd vss lemcds_cds_o
 Xbias vbp vbn iref pd vdd vss bias
 
 * PIXEL SIDE
-Xlsrst rst rst_hv vdd vpix vss lshv
+Xlsrst rst rst_hv vdd vpix vss lshv_rst
 Xlssel sel sel_hv vdd vpix vss lshv
 Xpix vpix rst_hv sel_hv diode col vss pixel3t
 Xload col iref park pd vpix vdd vss colload

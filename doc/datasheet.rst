@@ -23,7 +23,11 @@ Design
      - photodiode reset and readout onto the column
    * - lshv
      - 1.2 V to vpix level shifter with a defined state while vdd is absent
-     - drives the pixel's reset and select gates
+     - drives the pixel's select gate
+   * - lshv_rst
+     - lshv with vdd as its low level
+     - drives the pixel's reset gate, and clamps an emptied photodiode near vdd less a threshold
+       (anti-blooming)
    * - colload
      - sg13_hv sink mirrored 1:1 from a 5 uA reference, its gate held on a 0.30 pF MIM capacitor
        for the row
@@ -124,6 +128,62 @@ Ports
    * - valid
      - output
      - out is settled
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - vdd
+     - 1.08 to 1.32 V
+   * - vpix
+     - 3.0 to 3.6 V
+   * - Temperature
+     - 0 to 70 C
+
+The process specification rates the thick-oxide MOS (sg13_hv) at a V_GS of at most 3.3 V at 27 C
+for gate lengths of at least 0.5 um. Every sg13_hv device that sees more than 3.0 V is drawn at L
+of 0.5 um or longer. The ``stress`` bench runs one 10 us row (reset in sleep, exposure, wake,
+readout and sleep again) under a full-scale flash and under an emptying flash of 101 fC, and
+counts a level across a device's terminals only once it has been held for 10 ns. The rst driver's
+low level is vdd, so an emptied photodiode is clamped at 0.35 to 0.71 V instead of falling below
+ground.
+
+.. list-table:: Largest sg13_hv stress held for 10 ns (``stress`` bench, extracted core)
+   :header-rows: 1
+   :widths: 14 86
+
+   * - vpix
+     - Devices at or above the 3.3 V rating
+   * - 3.0 V
+     - none. The largest is 3.06 V (the follower, under the emptying flash). Project row
+       ``hv_rating_low_vpix`` holds it at ss_cold and ss_hot.
+   * - 3.3 V
+     - the 14 sg13_hv devices of the two level shifters sit at 3.30 V whenever their latch holds
+       a state. Under the emptying flash the follower and the select reach 3.32 V for about 14 ns
+       at the start of amplify, 0.15% of the row.
+   * - 3.6 V
+     - the same 14 devices carry 3.60 V, each for 6 to 100% of the row as its latch state
+       decides. Under the emptying flash the follower and the select reach 3.53 V for 9.5% of the
+       row. Under a full-scale flash the pixel's devices stay within 2.9 V.
+
+Edges take the raw peaks higher for well under 10 ns: 3.81 V at vpix 3.3 V and 4.12 V at 3.6 V,
+inside the level shifters. The specification's pixel supply range stands, and at 3.6 V the design
+relies on the rating's margin for the share of the row stated above.
+
+The installed kit's model cards carry a stricter check of their own, switched on by
+``.param SWSOA = 1`` after the model library. It warns above 3.0 V on V_GS, V_GD, V_GB and V_DS of
+sg13_hv, above 1.6 V on their V_DB and V_SB, and above 1.6 V on every terminal pair of sg13_lv.
+The stress bench runs with it on and reports the largest value per device and kind. At every
+corner it warns on the 17 sg13_hv devices of the pixel and the level shifters, whose terminals
+carry vpix itself. Their junction warnings are listed and not judged, because the process
+specification puts the hv junction's breakdown near 12 V. At tt and ff_hot it also warns on two or
+three sg13_lv start-up devices of the bias for under 1 ns at the rise of pd, which stay within
+1.45 V once held for 10 ns. It names no device of the core's extraction.
 
 Operation
 ---------
@@ -244,12 +304,14 @@ The ``supply`` bench adds 10 mV of 1 MHz ripple to vdd, then to vpix, at four ph
 release, with the logic buffers on a clean supply, and compares out at valid with a clean
 readout. The figures per corner are in the supply bench table under Characteristics.
 
-- Ripple on vdd moves out by under 0.07 mV at every corner.
-- Ripple on vpix moves out by up to 10.6 mV over the four phases and 11.6 mV at the worst phase
-  of a sine fitted to them (ff_hot). The 3T pixel's soft reset follows vpix during the reset pulse
-  and the follower carries it onto the column, which the CDS stage amplifies by 2.
-- out stays within 0.5 mV at valid for a vpix ripple under about 0.47 mV at 1 MHz, scaled
-  linearly from the worst of the four phases (0.43 mV from the worst phase). The pixel supply
+- Ripple on vdd moves out by up to 0.13 mV over the four phases and 0.15 mV at the worst phase
+  of a sine fitted to them (tt). The rst driver holds the reset gate at vdd between reset pulses,
+  so vdd reaches the photodiode through the reset device's gate overlap.
+- Ripple on vpix moves out by up to 10.3 mV over the four phases and 11.3 mV at the worst phase
+  (ff_hot). The 3T pixel's soft reset follows vpix during the reset pulse and the follower carries
+  it onto the column, which the CDS stage amplifies by 2.
+- out stays within 0.5 mV at valid for a vpix ripple under about 0.49 mV at 1 MHz, scaled
+  linearly from the worst of the four phases (0.44 mV from the worst phase). The pixel supply
   must be filtered to that.
 
 The gain bench also prints the dark level, out at zero column step less vref, from the line
@@ -285,9 +347,10 @@ stock OpenROAD flow with the slow and fast Liberty and a 5% derate in its SDC.
 Limits and open points
 ----------------------
 
-- At vpix 3.6 V the pixel's hv gates see about 3.62 V (``hv_gate_max_v`` above, ff_hot), above
-  the process specification's 3.3 V maximum gate voltage for sg13_hv devices. The specification's
-  supply range stands, and no row judges this.
+- At vpix 3.6 V the level shifters' sg13_hv devices carry 3.6 V, and under an emptying flash
+  the pixel's follower and select reach 3.53 V, above the process specification's 3.3 V rating
+  (Operating conditions). The specification's supply range stands, and no row judges vpix 3.3
+  or 3.6 V. The raw peak on the pixel's gates is 3.68 V (``hv_gate_max_v`` above, ff_hot).
 - The noise row is an estimate from ``.noise`` with the CDS weighting, not a transient noise
   simulation.
 - The sequencer is routed on its own and is not part of the drawn core. The flow's own LVS is

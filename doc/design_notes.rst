@@ -915,3 +915,163 @@ Deck traps met with the new runs
 - Seen: ``wrdata supply_vdd_$angle.dat`` stopped with "no such variable", because ngspice reads
   ``$angle.dat`` as one name.
 - Fix: the supply deck writes ``{$angle}``.
+
+Emptied photodiode below ground
+-------------------------------
+
+- Seen: the first stress run at tt, with the rst driver's low level on vss, took the photodiode
+  to -0.41 V under a 101 fC flash. The reset device held 3.71 V from drain to source and the
+  follower 3.71 V from gate to drain for 23.7% of the 10 us row, until the next reset. The column
+  bench's over-range row, once its flash was raised from 40 to 100 nA for 1 us, showed -0.38 V at
+  tt and -0.46 V at ss_cold.
+- Cause: once the photodiode is empty the flash pulls its node below ground until the reset
+  device's source junction conducts, and it recovers only about 55 mV per decade of time. No
+  device length helps, because 3.3 V is the rating at 0.5 um.
+- Fix: ``cells/lshv_rst.spice`` drives rst with vdd as its low level, its output NMOS source on
+  vdd (anti-blooming). The reset device stays off for every in-range level and clamps an emptied
+  photodiode at 0.53 V at tt, 0.35 V at ss_cold, 0.39 V at ss_hot and 0.71 V at ff_hot
+  (``stress`` bench, ``diode_clamp_v``).
+- It leaks nothing in range. Scratch pairs of runs that differ only in the rst driver gave the
+  same CDS gain to five digits and a dark level 0.1 to 0.6 uV apart (``gain`` bench at tt,
+  ss_cold and ff_hot), and the row after the emptying flash reads at the same gain as row 2
+  (``cycle_gain_row4`` 1.9900 against 1.9901 at tt, ``column`` bench).
+- The reset gate now falls by vpix - vdd instead of vpix, so less charge feeds through onto the
+  photodiode, and the pixel bench's reset and signal levels rose by 15 to 19 mV at every corner.
+  CDS removes it, and the column step moved by under 0.3 mV.
+
+Slow fall of the rst driver
+---------------------------
+
+- Seen: ``lshv`` with only its output NMOS source moved to vdd fell 29% slower than ``lshv``, and a
+  wider output NMOS made it 37% slower (scratch sweep of the ``lshv`` block bench).
+- Cause: the NMOS conducts only once the latch node ``inverted`` passes vdd plus its
+  body-biased threshold, about 2 V, and that node is charged by the latch's weak pull-up. A wider
+  NMOS only adds gate capacitance there.
+- Fix: the output PMOS is 0.3 of ``lshv``'s width, because the swing is only vpix - vdd. Both
+  edges stay within 10% of ``lshv``'s on the same load (``lshv`` bench, ``rst_rise_ns`` and
+  ``rst_fall_ns``).
+- Not fixed: at each fall of rst_hv the node rises 45 to 80 mV above vpix for about 0.6 ns, and at
+  each rise it dips 60 to 126 mV below vdd, through the output devices' gate-drain capacitance.
+  This raised the column bench's ``hv_gate_max_v`` (the raw peak of the pixel's gates) from 3.33
+  to 3.38 V at tt and from 3.62 to 3.68 V at ff_hot. It lasts well under the 10 ns that the stress
+  bench holds a level for.
+
+Level shifter at L 0.5 um
+-------------------------
+
+- Seen: every sg13_hv NMOS of ``lshv`` and its output PMOS carry vpix across their oxide. With L
+  and W both scaled from 0.45 to 0.5 um, both edges slowed by 10 to 12% (tt rise 0.661 to
+  0.731 ns, fall 1.120 to 1.250 ns, ``lshv`` bench).
+- Cause: the pull-downs see only vdd on their gates, and the longer channel's higher threshold
+  takes a larger share of it. The larger output inverter also loads ``inverted``, which the weak
+  pull-up charges on the fall.
+- Fix: the widths of the pull-downs, pull-ups, output inverter and input inverter were swept at
+  tt, ss_cold and ff_hot (scratch copy of the block bench). The chosen sizes (pull-downs 3.4 um,
+  pull-ups 0.445 and 0.405 um at L 1 um, output 0.95 and 1.9 um, input inverter 0.8 and 1.6 um)
+  keep the pull-down to pull-up ratio above the old one, for ss, 0 C, vpix 3.6 V, and hold both
+  edges within 2% of the 0.45 um shifter's: rise 0.658, 0.953 and 0.530 ns against 0.661, 0.959
+  and 0.533 ns at tt, ss_cold and ff_hot, fall 1.124, 1.470 and 0.994 ns against 1.120, 1.446 and
+  1.005 ns.
+- ``lshv_rst`` takes the same input stage and latch.
+
+Pixel at L 0.5 um
+-----------------
+
+- Seen: the reset device, the follower and the select each see more than 3.0 V at vpix 3.6 V.
+  With W and L both scaled by 1.11, the follower's gm at 5 uA stayed within 1.5% (scratch DC
+  sweep), but the select's on-resistance rose by 4.4% at tt and 7.0% at ss_cold, and the column
+  on a 1.83 pF, 439-pixel line was sampled 0.266 mV short at ss_cold, over the 0.25 mV of
+  ``column_at_sample`` (scratch copy of the settle deck).
+- Cause: the longer channel's threshold is 28 to 44 mV higher, which takes 4 to 7% of the
+  select's overdrive, and the idle pixels' select drains on the line are wider.
+- Fix: the select is 1.17 um wide, which brings its on-resistance within 1.5% of the 0.45 um
+  device's, and the follower 1.2 um, which gives the heavy line 0.242 mV at ss_cold and 0.214 mV
+  at ss_hot against 0.246 and 0.216 mV before. The gm/ID tables now hold sg13_hv at L 0.5 um in
+  place of 0.45 um.
+- The higher threshold lowers the column's levels: the pixel bench's signal level fell from 1.319
+  to 1.279 V at tt, with the reset feedthrough change above included. Nothing downstream depends
+  on the column's DC level, because the CDS stage takes it through Cin.
+
+Kit warnings cut by ngspice's notes
+-----------------------------------
+
+- Seen: the stress bench's first run stopped on an unparsed kit warning, a line that ended in
+  "Note: Starting dynamic gmin stepping".
+- Cause: ngspice writes its notes to stderr and the model's warnings to stdout, and the two
+  streams, read through one pipe, were cut into each other's lines.
+- Fix: ``benches/stress.py`` reads stdout alone and keeps stderr in a file of its own, which it
+  still scans for errors.
+
+Device ratings left as seen
+---------------------------
+
+- At tt the emptying flash takes the follower and the select 18 to 23 mV above the 3.3 V rating
+  for about 14 ns at the start of amplify (``stress`` bench, ``hv_max_empty_v``). The clamped
+  photodiode leaves the follower off, so only the sink holds the column, and the step that S_fb
+  closing puts on x couples back through Cin and pulls the column and the follower's source about
+  40 mV below ground. At vpix 3.0 V the same event gives 3.06 V.
+- The kit's check warns on the bias cell's start-up devices (``xenable``, ``xstart``) at the rise
+  of pd, when the floating node between them is kicked to 1.9 V at tt and 2.6 V at ff_hot for
+  under 1 ns. Held for 10 ns the same devices stay within 1.45 V, so ``lv_rating`` counts none of
+  them, and ``soa_lv_warned`` prints the kit's count.
+
+Cosimulated sequencer out of step again
+---------------------------------------
+
+- Seen: after the rst driver change, the power bench at ff_hot stopped at 1.6 us with "Timestep
+  too small" on the logic supply, after d_cosim's "XSPICE time is behind vtime" at a clock edge.
+- Cause: as before, ngspice rejected a time step across a clock edge after the sequencer had moved
+  on. The changed netlist took other steps, and one of them met the edge.
+- Fix: the power bench holds the time step to 0.5 ns. It then ran at the four corners (scratch
+  copies of the deck at 0.5 and 0.8 ns passed at ff_hot, 1 ns failed again). The column bench
+  keeps 1 ns and runs at every corner.
+
+Supply ripple through the rst driver
+------------------------------------
+
+- Seen: 10 mV of 1 MHz ripple on vdd moved out at valid by 0.12 to 0.13 mV over the four phases
+  (0.15 mV at the worst phase, tt), against 0.04 to 0.07 mV before (``make supply``).
+- Cause: the rst driver holds the reset gate at vdd between reset pulses, so vdd ripple reaches
+  the photodiode through the reset device's gate overlap and is amplified by the CDS stage. A
+  scratch copy of the supply deck with ``lshv`` driving rst again gave 0.025 mV at tt.
+- Kept: anti-blooming needs the low level at vdd. The datasheet states the new figure.
+
+Short-length count at vpix 3.0 V
+--------------------------------
+
+- Seen: the planted fault (one ``lshv`` pull-down back at 0.45 um) counted at ss_cold and not at
+  ss_hot, where the device held 3.00021 and 3.00022 V against the 3.0 V limit.
+- Cause: at vpix 3.0 V a rail-to-rail device sits on the limit itself, so microvolts decided it,
+  as they would decide the rating at tt.
+- Fix: at vpix within 10 mV of 3.0 V a device counts from 3.01 V, as time above the rating counts
+  from 3.31 V at tt. The fault is caught at tt and ff_hot, where the device carries 3.3 and 3.6 V.
+
+Figures moved by the ratings work
+---------------------------------
+
+Between the last release's runs and ``signoff run signoff/lemcds.toml`` with the lengths, the
+resized pixel and level shifters and ``lshv_rst`` (extracted core, schematic pixel side):
+
+- Pixel bench at tt (``signoff sim``): signal level 1.319 to 1.279 V and column rise at wake 25.0 to 24.9 ns. The
+  higher threshold of the 0.5 um devices lowers the levels, and the smaller reset feedthrough of
+  ``lshv_rst`` raises them by 15 to 19 mV. The column settles after reset in 0.147 us against
+  0.154 us, with the wider follower.
+- ``hv_gate_max_v`` (column bench): 3.325 to 3.378 V at tt and 3.624 to 3.680 V at ff_hot, from
+  the rst driver's edge overshoot (Slow fall of the rst driver).
+- ``reset_next_sig_shift_mv`` (column bench): -12.7 to -21.6 mV at tt and -18.1 to -24.2 mV at
+  ff_hot, and the row that judges the next row after a sequencer reset, ``reset_next_row``, 0.140
+  mV at ss_hot to 0.199 mV at ff_hot (at most 0.5 mV). Scratch pairs that differ only in the rst
+  driver moved it by 1.5 mV at tt, so the lengths carry most of it. The pixel reset that the
+  sequencer reset cuts short leaves the photodiode further from its level with the longer reset
+  device, which we did not isolate further.
+- Dark level (gain bench): 1.579 to 1.540 mV at tt, 0.890 to 0.860 mV at ss_hot, 2.183 to
+  2.130 mV at ff_hot. The rst driver alone moved it by under 1 uV.
+- Noise estimate: 242.1 to 239.1 uV at ff_hot, from the wider follower's lower flicker noise.
+- Power-down current: 0.0463 to 0.0491 uA at ff_hot, from the wider sg13_hv devices' leakage.
+  Pixel supply current of the shifters without vdd: 0.118 to 0.071 nA at ff_hot, from
+  ``lshv_rst``'s narrower output PMOS.
+- Wake to a settled output: 1.496 us at ss_hot to 1.434 us at tt.
+- Supply ripple: vdd 0.04 to 0.07 mV up to 0.12 to 0.13 mV (Supply ripple through the rst
+  driver), vpix 10.2 to 10.6 mV down to 9.8 to 10.3 mV over the four phases (``make supply``).
+- The column at the sample, the settling error, the gain and the phase margins moved by under 2%
+  or by microvolts.

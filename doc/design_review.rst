@@ -373,3 +373,63 @@ two public SG13G2 OTA testbenches ported to its ports. Cases R1 to R11 came from
      - The row stays as defined. The droop-free error, against a line fitted from amp + 2 us to
        amp + 5 us, is printed beside it.
      - ``settle`` bench (``error_droop_free_mv``)
+
+Review of the repairs and of the ratings plan
+---------------------------------------------
+
+The repaired release was run on a clean clone and read again, and the plan for the device ratings
+was then reviewed by reading and arithmetic. V2 came from the first of these and W1, W2 and W5
+from the second. The cases of those two reviews on the park kick, the supply figures and the noise
+estimate are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V2
+     - At vpix 3.6 V every device that a level shifter switches rail to rail carries 3.6 V across
+       its oxide, and an over-range pixel puts up to vpix on the reset device and the follower.
+       The process specification rates sg13_hv at V_GS of at most 3.3 V for L of at least 0.5 um,
+       nine sg13_hv devices were drawn at 0.45 um, and the kit's own check (SWSOA) was never run.
+     - serious
+     - Every sg13_hv device that sees more than 3.0 V is drawn at L of at least 0.5 um, with W
+       resized to keep gm, on-resistance and delays. The rst driver's low level is vdd. A stress
+       bench prints node-based peaks held for 10 ns and the kit's check per device, and the
+       datasheet states what the devices see at vpix 3.3 and 3.6 V.
+     - ``stress`` bench at every corner, project rows ``hv_short_length``, ``lv_rating`` and
+       ``hv_rating_low_vpix``; ``tests/test_measure_stress.py``
+   * - W1
+     - An emptying flash takes the photodiode below ground until the reset device's source
+       junction conducts, so the reset device and the follower see vpix plus about 0.4 V, at any
+       length. The first stress run held them at 3.71 V for 24% of the row at tt, with the
+       photodiode at -0.41 V.
+     - serious
+     - ``lshv_rst`` drives rst with vdd as its low level (anti-blooming). The reset device stays
+       off in range and clamps an emptied photodiode at 0.35 to 0.71 V. The column bench's
+       over-range row is now a 100 fC emptying flash, and the stress bench runs one as well.
+     - ``stress`` bench under both flashes (``diode_clamp_v``); ``column`` bench
+       (``diode_clamp_v``, ``cycle_gain_row4``); ``gain`` bench (``dark_mv``)
+   * - W2
+     - At vpix 3.0 V the rail-to-rail devices reach 3.0 V, so a row within 3.3 V there would pass
+       0.45 um devices, and lengthening at a fixed W costs gm and on-resistance.
+     - serious
+     - A row at every corner counts sg13_hv devices above 3.0 V with L under 0.5 um. W was resized
+       with L, and every figure that moved is listed in the design notes with its cause.
+     - ``hv_short_length`` at every corner; planted fault
+       ``tests/faults/lshv_short_pulldown.patch``
+   * - W5
+     - The kit's check prints a line at every model evaluation, its sg13_hv cards warn at 1.6 V on
+       V_DB and V_SB in normal operation, the flat extraction cannot be probed by node, and at tt
+       vpix equals the rating.
+     - minor
+     - The bench keeps the largest value per device and kind, lists the hv junction warnings
+       without judging them, judges the core's sg13_lv devices from the kit's warnings, counts
+       time above 3.31 V at tt and lists devices within 10 mV of the rating apart. The duty is
+       taken over the whole 10 us row, sleep included.
+     - ``stress`` bench (``stress_devices.txt`` in each corner's run folder);
+       ``tests/test_measure_stress.py``

@@ -28,7 +28,7 @@ TARGETS = [
     ("bias", "Xiref", "lv_pmos", 2.0, 11.4, 5.0),
     ("colload", "Xdiode1", "hv_nmos", 2.0, 10.0, 1.0),
     ("colload", "Xsink1", "hv_nmos", 2.0, 10.0, 1.0),
-    ("pixel3t", "Xfollower", "hv_nmos", 0.45, 10.0, 5.0),
+    ("pixel3t", "Xfollower", "hv_nmos", 0.5, 10.0, 5.0),
 ]
 TOLERANCE = 0.25  # share by which a drawn width may differ from the table's
 

@@ -20,7 +20,7 @@ DEVICES = {
     "hv_pmos": ("HV", -1, 3.3, 1.2),
 }
 LENGTHS = {"LV": ["0.13u", "0.26u", "0.5u", "1u", "2u", "4u"],
-           "HV": ["0.45u", "1u", "2u", "4u"]}
+           "HV": ["0.5u", "1u", "2u", "4u"]}
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", 0)}
 WIDTH = 10e-6
 COLUMNS = ["vgs", "id", "gm", "gds", "cgg", "cgsol", "cgdol", "gtri"]

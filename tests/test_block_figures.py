@@ -132,15 +132,21 @@ def test_pixel_missing_and_garbled(tmp_path):
 
 # LEVEL SHIFTER
 
-def lshv_waves(high=VPIX, low=0.0, rise=(1.0010e-6, 1.0020e-6), fall=(3.0010e-6, 3.0030e-6)):
-    """Input edges cross half vdd at 1.0005 and 3.0005 us."""
+def lshv_waves(high=VPIX, low=0.0, rise=(1.0010e-6, 1.0020e-6), fall=(3.0010e-6, 3.0030e-6),
+               rst_high=VPIX, rst_low=VDD, rst_rise=(1.0010e-6, 1.0030e-6), rst_fall=(3.0010e-6, 3.0050e-6)):
+    """Input edges cross half vdd at 1.0005 and 3.0005 us, the reset driver's input 0.5 ns later."""
     time = np.arange(0, 4e-6 + 1e-14, 0.1e-9)
     return {
         "time": time,
         "in": edges(time, [(0, 0), (1e-6, 0), (1.001e-6, VDD), (3e-6, VDD), (3.001e-6, 0)]),
         "out": edges(time, [(0, low), (rise[0], low), (rise[1], high), (fall[0], high), (fall[1], low)]),
+        "in_rst": edges(time, [(0, 0), (1.0005e-6, 0), (1.0015e-6, VDD), (3.0005e-6, VDD), (3.0015e-6, 0)]),
+        "out_rst": edges(time, [(0, rst_low), (rst_rise[0], rst_low), (rst_rise[1], rst_high), (rst_fall[0], rst_high),
+                                (rst_fall[1], rst_low)]),
         "vvdd#branch": np.where(time < 3e-6, -10e-12, -80e-12),
         "vvpix#branch": np.where(time < 3e-6, -0.5e-12, 0.8e-12),
+        "vvdd_rst#branch": np.where(time < 3e-6, -20e-12, 60e-12),
+        "vvpix_rst#branch": np.where(time < 3e-6, -0.3e-12, -2e-12),
     }
 
 
@@ -157,6 +163,19 @@ def test_lshv_known_figures(tmp_path):
     assert result["out_low"] == pytest.approx(0.0, abs=1e-9)
     assert result["idle_high_na"] == pytest.approx(0.0105, rel=1e-6)
     assert result["idle_low_na"] == pytest.approx(0.0808, rel=1e-6)
+    # the reset driver is read from its own input to the middle of its swing from vdd to vpix
+    assert result["rst_rise_ns"] == pytest.approx(1.0, abs=1e-3)
+    assert result["rst_fall_ns"] == pytest.approx(2.0, abs=1e-3)
+    assert result["rst_out_high"] == pytest.approx(VPIX)
+    assert result["rst_out_low"] == pytest.approx(VDD)
+    assert result["rst_idle_high_na"] == pytest.approx(0.0203, rel=1e-6)
+    assert result["rst_idle_low_na"] == pytest.approx(0.062, rel=1e-6)
+
+
+def test_lshv_reset_edges_not_swapped(tmp_path):
+    result = run_lshv(tmp_path, rst_rise=(1.0010e-6, 1.0070e-6), rst_fall=(3.0010e-6, 3.0030e-6))
+    assert result["rst_rise_ns"] == pytest.approx(3.0, abs=1e-3)
+    assert result["rst_fall_ns"] == pytest.approx(1.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("options", [
@@ -164,6 +183,11 @@ def test_lshv_known_figures(tmp_path):
     {"low": 0.1},
     {"rise": (0.9990e-6, 1.0000e-6)},
     {"fall": (2.9990e-6, 3.0000e-6)},
+    {"rst_high": VPIX - 0.1},
+    {"rst_low": 0.0},
+    {"rst_low": VDD + 0.1},
+    {"rst_rise": (0.9990e-6, 1.0000e-6)},
+    {"rst_fall": (2.9990e-6, 3.0000e-6)},
 ])
 def test_lshv_guards(tmp_path, options):
     with pytest.raises(Guard):
@@ -173,6 +197,11 @@ def test_lshv_guards(tmp_path, options):
 def test_lshv_missing_and_garbled(tmp_path):
     with pytest.raises(FileNotFoundError):
         figures.lshv(tmp_path, VDD, VPIX)
+    waves = lshv_waves()
+    del waves["out_rst"]
+    write_table(tmp_path / "lshv.dat", waves)
+    with pytest.raises(ValueError):
+        figures.lshv(tmp_path, VDD, VPIX)
     write_table(tmp_path / "lshv.dat", lshv_waves())
     garble(tmp_path / "lshv.dat")
     with pytest.raises(ValueError):
@@ -181,14 +210,15 @@ def test_lshv_missing_and_garbled(tmp_path):
 
 # LEVEL SHIFTER AT POWER-UP
 
-def powerup_waves(rst_absent=0.01, sel_absent=0.02, current=-2e-10, rst_high=VPIX, sel_low=0.0):
-    """Outputs bump at 2 us with vdd absent, then pulse from 4 to 5 us once vdd is up."""
+def powerup_waves(rst_absent=0.01, sel_absent=0.02, current=-2e-10, rst_high=VPIX, rst_low=VDD, sel_low=0.0):
+    """Outputs bump at 2 us with vdd absent, then pulse from 4 to 5 us once vdd is up at 3.1 us.
+    The reset driver's low level follows vdd."""
     time = np.arange(0, 6e-6 + 1e-13, 1e-9)
     bump = edges(time, [(0, 0), (1.9e-6, 0), (2.0e-6, 1), (2.1e-6, 0)])
     absent = (time > 1.4e-6) & (time < 3e-6)
     return {
         "time": time,
-        "rst_hv": rst_absent * bump + pulse(time, 4e-6, 5e-6, rst_high),
+        "rst_hv": rst_absent * bump + pulse(time, 4e-6, 5e-6, rst_high, rst_low) * (time > 3.1e-6),
         "sel_hv": sel_absent * bump + pulse(time, 4e-6, 5e-6, VPIX) + np.where(time > 5.5e-6, sel_low, 0.0),
         "vvpix#branch": np.where(absent, current, -1e-6),
     }
@@ -219,6 +249,8 @@ def test_powerup_worse_output_either_shifter(tmp_path):
     (None, {"sel_absent": 0.06}),
     ({"rst_high": VPIX - 0.1}, None),
     (None, {"sel_low": 0.1}),
+    ({"rst_low": 0.0}, None),
+    (None, {"rst_low": VDD - 0.1}),
 ])
 def test_powerup_guards(tmp_path, fast, slow):
     with pytest.raises(Guard):

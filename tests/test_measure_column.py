@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 import measure_column  # noqa: E402
 import measure_common  # noqa: E402
-from synthetic import VDD  # noqa: E402
+from synthetic import VDD, write_table  # noqa: E402
 
 
 # COLUMN
@@ -20,11 +21,16 @@ VPIX = 3.3
 ROW_STARTS = [1e-6, 6e-6, 11e-6, 16e-6, 21e-6, 26e-6]
 
 
-def column_table(gains=(2.0, 2.0, 2.0), steps=(0.12, 0.12, 0.10), x_dip=None, reset_at=1.15e-6, order=120e-9):
+def column_table(gains=(2.0, 2.0, 2.0), steps=(0.12, 0.12, 0.10), x_dip=None, reset_at=1.15e-6, order=120e-9,
+                 clamps=((9.0e-6, 0.5),)):
     """Six rows of 5 us. Rows 2, 4 and 6 read steps with the given gains, row 3 is over-range, and
     the sequencer reset cuts row 5 at reset_at after its start. The pixel reset falls 2 ns after
-    the reset and sel `order` after the pixel reset."""
+    the reset and sel `order` after the pixel reset. The photodiode rests at 2.4 V and falls to each
+    (instant, level) of clamps for 0.5 us."""
     time = np.linspace(0, 30e-6, 60001)
+    diode = np.full_like(time, 2.4)
+    for instant, level in clamps:
+        diode[(time >= instant) & (time < instant + 0.5e-6)] = level
     az_early = np.zeros_like(time)
     valid = np.zeros_like(time)
     rst_hv = np.zeros_like(time)
@@ -53,8 +59,9 @@ def column_table(gains=(2.0, 2.0, 2.0), steps=(0.12, 0.12, 0.10), x_dip=None, re
     x = np.full_like(time, 0.3)
     if x_dip is not None:
         x[13000] = x_dip  # inside row 2
-    return {"time": time, "rst_n": rst_n, "az_early": az_early, "valid": valid, "col": col, "out": out,
-            "vref": np.full_like(time, measure_common.VREF), "x": x, "rst_hv": rst_hv, "sel_hv": sel_hv}
+    return {"time": time, "rst_n": rst_n, "diode": diode, "az_early": az_early, "valid": valid, "col": col,
+            "out": out, "vref": np.full_like(time, measure_common.VREF), "x": x, "rst_hv": rst_hv,
+            "sel_hv": sel_hv}
 
 
 def column_figures(table):
@@ -123,6 +130,46 @@ def test_column_reset_order():
     assert column_figures(column_table(order=120e-9))["reset_order_ns"] == pytest.approx(120.0, abs=1.0)
     # sel falling before the pixel reset is a negative order
     assert column_figures(column_table(order=-3e-9))["reset_order_ns"] == pytest.approx(-3.0, abs=1.0)
+
+
+def test_column_clamp_level():
+    assert column_figures(column_table())["diode_clamp_v"] == pytest.approx(0.5)
+    # the lowest level before row 3's sample, whichever comes first
+    assert column_figures(column_table(clamps=((8.5e-6, 0.45), (10.0e-6, 0.6))))["diode_clamp_v"] == pytest.approx(0.45)
+    assert column_figures(column_table(clamps=((8.5e-6, 0.6), (10.0e-6, 0.45))))["diode_clamp_v"] == pytest.approx(0.45)
+    # a photodiode below ground is printed as it is
+    assert column_figures(column_table(clamps=((9.0e-6, -0.41),)))["diode_clamp_v"] == pytest.approx(-0.41)
+
+
+def test_column_clamp_read_only_under_the_emptying_flash():
+    # dips after row 3's sample at 11.8 us and before row 2's valid at 7.9 us are not the clamp
+    table = column_table(clamps=((9.0e-6, 0.5), (12.0e-6, 0.2), (7.0e-6, 0.1)))
+    assert column_figures(table)["diode_clamp_v"] == pytest.approx(0.5)
+
+
+def test_column_photodiode_not_emptied_prints_nothing():
+    with pytest.raises(measure_common.Guard):
+        column_figures(column_table(clamps=()))
+    with pytest.raises(measure_common.Guard):
+        column_figures(column_table(clamps=((9.0e-6, VDD + 0.01),)))
+
+
+def test_column_command_without_photodiode_fails(tmp_path):
+    table = column_table()
+    del table["diode"]
+    write_table(tmp_path / "column.dat", table)
+    result = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "column", "--folder", str(tmp_path),
+                             "--vdd", str(VDD), "--vpix", str(VPIX)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_column_command_prints_clamp(tmp_path):
+    write_table(tmp_path / "column.dat", column_table())
+    result = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "column", "--folder", str(tmp_path),
+                             "--vdd", str(VDD), "--vpix", str(VPIX)], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "diode_clamp_v = 0.5\n" in result.stdout
 
 
 def test_column_reset_outside_pixel_reset_prints_nothing():

@@ -17,7 +17,7 @@ Rsel sel_source sel 1k
 Rrst rst_source rst 1k
 
 * PIXEL
-Xshift_rst rst rst_hv vdd vpix 0 lshv
+Xshift_rst rst rst_hv vdd vpix 0 lshv_rst
 Xshift_sel sel sel_hv vdd vpix 0 lshv
 Xpixel vpix rst_hv sel_hv diode col 0 pixel3t
 Cjunction diode 0 10f

@@ -92,33 +92,53 @@ LOW_WINDOW = (3.5e-6, 3.9e-6)
 RAIL_WINDOW = 0.05       # V, output against its rail
 
 
+def edge_delays(time, wave_in, wave_out, vdd, low, high):
+    """Input to output delays of both edges, the output read at the middle of its own swing."""
+    middle = (low + high) / 2
+    t_in_rise = crossing(time, wave_in, vdd / 2, rising=True)
+    t_out_rise = crossing(time, wave_out, middle, rising=True)
+    t_in_fall = crossing(time, wave_in, vdd / 2, rising=False)
+    t_out_fall = crossing(time, wave_out, middle, rising=False)
+    if t_out_rise <= t_in_rise or t_out_fall <= t_in_fall:
+        raise Guard("output switched ahead of its input")
+    return (t_out_rise - t_in_rise) * 1e9, (t_out_fall - t_in_fall) * 1e9
+
+
 def lshv(folder, vdd, vpix):
-    table = read_table(Path(folder) / "lshv.dat", ["time", "in", "out", "vvdd#branch", "vvpix#branch"])
-    time, out = table["time"], table["out"]
+    table = read_table(Path(folder) / "lshv.dat", ["time", "in", "out", "in_rst", "out_rst", "vvdd#branch",
+                                                   "vvpix#branch", "vvdd_rst#branch", "vvpix_rst#branch"])
+    time, out, out_rst = table["time"], table["out"], table["out_rst"]
 
     out_high = average(time, out, *HIGH_WINDOW)
     out_low = average(time, out, *LOW_WINDOW)
     if out_high <= vpix - RAIL_WINDOW or out_low >= RAIL_WINDOW:
         raise Guard(f"output at {out_high:.3f} V high and {out_low:.3f} V low, not at full levels")
+    # the reset driver's low level is vdd
+    rst_high = average(time, out_rst, *HIGH_WINDOW)
+    rst_low = average(time, out_rst, *LOW_WINDOW)
+    if rst_high <= vpix - RAIL_WINDOW or abs(rst_low - vdd) >= RAIL_WINDOW:
+        raise Guard(f"reset driver at {rst_high:.3f} V high and {rst_low:.3f} V low, not at vpix and vdd")
 
-    t_in_rise = crossing(time, table["in"], vdd / 2, rising=True)
-    t_out_rise = crossing(time, out, vpix / 2, rising=True)
-    t_in_fall = crossing(time, table["in"], vdd / 2, rising=False)
-    t_out_fall = crossing(time, out, vpix / 2, rising=False)
-    if t_out_rise <= t_in_rise or t_out_fall <= t_in_fall:
-        raise Guard("output switched ahead of its input")
+    rise, fall = edge_delays(time, table["in"], out, vdd, 0.0, vpix)
+    rst_rise, rst_fall = edge_delays(time, table["in_rst"], out_rst, vdd, vdd, vpix)
 
-    def idle(window):
-        return (abs(average(time, table["vvdd#branch"], *window))
-                + abs(average(time, table["vvpix#branch"], *window))) * 1e9
+    def idle(window, suffix=""):
+        return (abs(average(time, table[f"vvdd{suffix}#branch"], *window))
+                + abs(average(time, table[f"vvpix{suffix}#branch"], *window))) * 1e9
 
     return {
-        "rise_ns": (t_out_rise - t_in_rise) * 1e9,
-        "fall_ns": (t_out_fall - t_in_fall) * 1e9,
+        "rise_ns": rise,
+        "fall_ns": fall,
         "out_high": out_high,
         "out_low": out_low,
         "idle_high_na": idle(HIGH_WINDOW),
         "idle_low_na": idle(LOW_WINDOW),
+        "rst_rise_ns": rst_rise,
+        "rst_fall_ns": rst_fall,
+        "rst_out_high": rst_high,
+        "rst_out_low": rst_low,
+        "rst_idle_high_na": idle(HIGH_WINDOW, "_rst"),
+        "rst_idle_low_na": idle(LOW_WINDOW, "_rst"),
     }
 
 
@@ -139,10 +159,11 @@ def lshv_powerup(folder, vdd, vpix):
         absent = max(peak(time, table["rst_hv"], *ABSENT_WINDOW), peak(time, table["sel_hv"], *ABSENT_WINDOW))
         if absent > RAIL_WINDOW:
             raise Guard(f"{ramp} ramp: a shifter output reached {absent:.3f} V without vdd")
-        for name in ("rst_hv", "sel_hv"):
+        # the reset driver's low level is vdd, the select driver's vss
+        for name, floor in (("rst_hv", vdd), ("sel_hv", 0.0)):
             high = value_at(time, table[name], HIGH_AT)
             low = value_at(time, table[name], LOW_AT)
-            if high < vpix - RAIL_WINDOW or low > RAIL_WINDOW:
+            if high < vpix - RAIL_WINDOW or abs(low - floor) > RAIL_WINDOW:
                 raise Guard(f"{ramp} ramp: {name} at {high:.3f} V high and {low:.3f} V low once vdd arrived")
 
         figures[f"ipix{suffix}_ua"] = abs(average(time, table["vvpix#branch"], *ABSENT_WINDOW)) * 1e6

@@ -15,14 +15,14 @@ Rrst in_source rst 1k
 Rsel in_source sel 1k
 
 * BOTH SHIFTERS OF THE COLUMN
-Xshift_rst rst rst_hv vdd vpix 0 lshv
+Xshift_rst rst rst_hv vdd vpix 0 lshv_rst
 Xshift_sel sel sel_hv vdd vpix 0 lshv
 
 * ROW GATE LOADS
 * reset and select gates of one pixel each, plus 10 fF of row wire
-Xload_reset 0 rst_hv 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xload_reset 0 rst_hv 0 0 sg13_hv_nmos w=0.555u l=0.5u ng=1
 Xwire_reset rst_hv 0 cparasitic c=10f
-Xload_select 0 sel_hv 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+Xload_select 0 sel_hv 0 0 sg13_hv_nmos w=1.17u l=0.5u ng=1
 Xwire_select sel_hv 0 cparasitic c=10f
 
 .control

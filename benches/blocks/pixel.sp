@@ -19,7 +19,7 @@ Rpark park_source park 1k
 Rrst rst_source rst 1k
 
 * LEVEL SHIFTERS
-Xshift_rst rst rst_hv vdd vpix 0 lshv
+Xshift_rst rst rst_hv vdd vpix 0 lshv_rst
 Xshift_sel sel sel_hv vdd vpix 0 lshv
 
 * PIXEL AND PHOTODIODE
