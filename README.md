@@ -237,7 +237,7 @@ the sequencer's testbench, and `make compensation` compares the nulling resistor
 alternatives on the schematic loop bench (`doc/compensation.rst`). Every file that these targets
 write into the repository is generated and says so.
 `bash .ci/run` installs what the project uses and runs `make check`. On a clean clone with an
-empty HOME it took 869 s of wall time on an 8-core machine.
+empty HOME it took 1197 s of wall time on an 8-core machine.
 
 ## Repository
 
