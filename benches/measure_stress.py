@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
+from coupling import spice_value
 from measure_common import Guard, crossing, value_at
 
 GRID = 0.5e-9              # s, uniform time step of every stress figure
@@ -32,19 +33,6 @@ STANDARD_CELL = re.compile(r"^sg13g2_")
 
 
 # SPICE TEXT
-
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.I)
-
-
-def spice_number(text):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
 
 @dataclass
 class Instance:
@@ -175,7 +163,7 @@ def resolve(value, scope, where):
     if text in scope:
         return scope[text]
     try:
-        return spice_number(text)
+        return spice_value(text)
     except ValueError:
         raise ValueError(f"{where}: cannot evaluate {value!r}") from None
 
@@ -236,7 +224,7 @@ def probed_nodes(devices):
 
 def capacitance_on(netlist, node):
     """Sum of the top-level capacitors on node, such as the photodiode model's junction."""
-    total = sum(spice_number(element[3]) for element in netlist.elements
+    total = sum(spice_value(element[3]) for element in netlist.elements
                 if element[0].startswith("c") and node in element[1:3])
     if total <= 0:
         raise ValueError(f"no capacitor on {node}")

@@ -25,7 +25,7 @@ tran 1n 10u
 wrdata stress_full.dat $probes
 
 * EMPTYING FLASH
-* 100 fC on the 10 fF photodiode, ten times what empties it
+* 100 fC on the 10 fF photodiode, about four times what empties it from its reset level
 alterparam i_flash = 100n
 reset
 echo "stress flash empty"

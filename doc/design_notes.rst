@@ -932,7 +932,7 @@ Emptied photodiode below ground
   photodiode at 0.53 V at tt, 0.35 V at ss_cold, 0.39 V at ss_hot and 0.71 V at ff_hot
   (``stress`` bench, ``diode_clamp_v``).
 - It leaks nothing in range. Scratch pairs of runs that differ only in the rst driver gave the
-  same CDS gain to five digits and a dark level 0.1 to 0.6 uV apart (``gain`` bench at tt,
+  same CDS gain to five digits and a dark level 0.2 to 0.6 uV apart (``gain`` bench at tt,
   ss_cold and ff_hot), and the row after the emptying flash reads at the same gain as row 2
   (``cycle_gain_row4`` 1.9900 against 1.9901 at tt, ``column`` bench).
 - The reset gate now falls by vpix - vdd instead of vpix, so less charge feeds through onto the

@@ -50,20 +50,6 @@ def kit(name):
 
 # SPICE TEXT
 
-@pytest.mark.parametrize("word, value", [("0.555u", 0.555e-6), ("479", 479.0), ("2.5E-16", 2.5e-16),
-                                         ("10fF", 10e-15), ("3M", 3e-3), ("1meg", 1e6), ("1MEG", 1e6),
-                                         ("2mil", 50.8e-6), (".5p", 0.5e-12), ("-1.2k", -1200.0),
-                                         ("4n", 4e-9), ("7a", 7e-18), ("2g", 2e9), ("1t", 1e12)])
-def test_spice_number(word, value):
-    assert measure_stress.spice_number(word) == pytest.approx(value, rel=1e-12, abs=0)
-
-
-@pytest.mark.parametrize("word", ["", "u", "wp", "1.2.3", "--1", "{wp}"])
-def test_spice_number_garbled(word):
-    with pytest.raises(ValueError):
-        measure_stress.spice_number(word)
-
-
 def test_logical_lines_join_and_drop_comments():
     text = ("* title\n"
             "Xselect col sel_hv source vss sg13_hv_nmos ; select\n"
