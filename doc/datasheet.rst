@@ -169,11 +169,12 @@ ground.
    * - 3.6 V
      - the same 14 devices carry 3.60 V, each for 6 to 100% of the row as its latch state
        decides. Under the emptying flash the follower and the select reach 3.53 V for 9.5% of the
-       row. Under a full-scale flash the pixel's devices stay within 2.9 V.
+       row. Under a full-scale flash the pixel's devices stay within 2.91 V.
 
 Edges take the raw peaks higher for well under 10 ns: 3.81 V at vpix 3.3 V and 4.12 V at 3.6 V,
-inside the level shifters. The specification's pixel supply range stands, and at 3.6 V the design
-relies on the rating's margin for the share of the row stated above.
+inside the level shifters. The specification's pixel supply range stands. Above 3.3 V these
+devices run outside the process specification's rating for the share of the row stated above, and
+no row judges it.
 
 The installed kit's model cards carry a stricter check of their own, switched on by
 ``.param SWSOA = 1`` after the model library. It warns above 3.0 V on V_GS, V_GD, V_GB and V_DS of

@@ -418,8 +418,9 @@ estimate are not built yet.
      - At vpix 3.0 V the rail-to-rail devices reach 3.0 V, so a row within 3.3 V there would pass
        0.45 um devices, and lengthening at a fixed W costs gm and on-resistance.
      - serious
-     - A row at every corner counts sg13_hv devices above 3.0 V with L under 0.5 um. W was resized
-       with L, and every figure that moved is listed in the design notes with its cause.
+     - A row at every corner counts sg13_hv devices above 3.0 V with L under 0.5 um, from 3.01 V
+       where vpix is 3.0 V so that microvolts do not decide it. W was resized with L, and every
+       figure that moved is listed in the design notes with its cause.
      - ``hv_short_length`` at every corner; planted fault
        ``tests/faults/lshv_short_pulldown.patch``
    * - W5
