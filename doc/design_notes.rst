@@ -1075,3 +1075,14 @@ resized pixel and level shifters and ``lshv_rst`` (extracted core, schematic pix
   driver), vpix 10.2 to 10.6 mV down to 9.8 to 10.3 mV over the four phases (``make supply``).
 - The column at the sample, the settling error, the gain and the phase margins moved by under 2%
   or by microvolts.
+
+Stress measurement faults found by its tests
+--------------------------------------------
+
+- Seen: a log in which the full flash never reached its transient, followed by a complete
+  emptying flash, passed the warning tally's check, and the device table counted every device of
+  the core's extraction as silent, warned or not (``tests/test_measure_stress.py``).
+- Cause: the check looked only at the last flash, and the table's count summed over the
+  extraction instead of over its silent devices.
+- Fix: a flash that starts before the previous one reached its transient now fails, and the
+  count is taken over the silent devices.

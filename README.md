@@ -113,7 +113,7 @@ those runs' tables by `benches/results_table.py` (`make datasheet`), which also 
 | Sequencer reset during the pixel reset pulse: the pixel reset off before sel falls and pd parks the column | at least 50 ns | 149.03 ns | ss_hot | extracted core | met |
 | Column load reference current at the fall of park against its final value, where the sink's gate is held for the row | at most 1 % | 2.1609e-06 % | ss_hot | schematic | met |
 | Pixel supply current of both level shifters with vdd at 0 V after a 20 ns vpix ramp | at most 1 uA | 7.1152e-05 uA | ff_hot | schematic | met |
-| sg13_hv devices with L under 0.5 um that hold more than 3.0 V for 10 ns, under a full-scale and an emptying flash | at most 0 devices | 0 devices | tt | extracted core | met |
+| sg13_hv devices with L under 0.5 um that hold more than 3.0 V for 10 ns (3.01 V where vpix is 3.0 V), under a full-scale and an emptying flash | at most 0 devices | 0 devices | tt | extracted core | met |
 | sg13_lv devices that hold more than 1.6 V for 10 ns, or that the kit's check names in the core's extraction | at most 0 devices | 0 devices | tt | extracted core | met |
 | Largest voltage across any sg13_hv device's terminals held for 10 ns at vpix 3.0 V, under a full-scale and an emptying flash | at most 3.3 V | 3.0571 V | ss_cold | extracted core | met |
 | CDS gain of the drawn core alone, extracted, its bias from a bench reference | at least 1.96, at most 2.04 | 1.9952 | ff_hot | extracted core | met |
@@ -237,7 +237,7 @@ the sequencer's testbench, and `make compensation` compares the nulling resistor
 alternatives on the schematic loop bench (`doc/compensation.rst`). Every file that these targets
 write into the repository is generated and says so.
 `bash .ci/run` installs what the project uses and runs `make check`. On a clean clone with an
-empty HOME it took 1197 s of wall time on an 8-core machine.
+empty HOME it took 1155 s of wall time on an 8-core machine.
 
 ## Repository
 
