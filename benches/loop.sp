@@ -90,15 +90,15 @@ foreach case amp030 amp055 amp080 az az_heavy
   alter @Iprobe[acmag] = 0
 
   * CLOSED LOOP FROM THE COLUMN
-  strcmp match $case amp055
-  if $match = 0
+  * In each amplify case, so that the bandwidth is judged over the whole output range.
+  if $autozero <> 0
     alter @Vo_diode[acmag] = 1
     ac dec 40 10k 1G
     let col_re = real(v(o_col))
     let col_im = imag(v(o_col))
     let out_re = real(v(o_out))
     let out_im = imag(v(o_out))
-    wrdata closed_loop.dat col_re col_im out_re out_im
+    wrdata closed_loop_{$case}.dat col_re col_im out_re out_im
     alter @Vo_diode[acmag] = 0
   end
 end

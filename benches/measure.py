@@ -43,7 +43,7 @@ def figures_of(args, folder):
     if args.bench == "supply":
         return measure_supply.supply_from_folder(folder, half_vdd)
     if args.bench == "power":
-        table = read_table(folder / "power.dat", ["time", "pd", "valid", "idd", "ipix"])
+        table = read_table(folder / "power.dat", ["time", "pd", "valid", "az_early", "col", "out", "idd", "ipix"])
         return measure_column.power(table, args.vdd, args.vpix)
     if args.bench == "column":
         names = ["time", "rst_n", "diode", "az_early", "valid", "col", "out", "vref", "x", "rst_hv", "sel_hv"]

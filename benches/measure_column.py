@@ -1,25 +1,42 @@
-from measure_common import GAIN, Guard, average, crossing, crossings, value_at
+from measure_common import GAIN, VREF, Guard, average, crossing, crossings, value_at
 
 SLEEP_LENGTH = 10e-6     # s, sleep after the row
 IDLE_WINDOW = 2e-6       # s, idle current averaged over the end of the sleep
+POWER_ROWS = 2           # a row that resets the pixel, then the measured readout
+STEP_RANGE = (0.02, 0.25)  # V, column step of an in-range readout that the flash moved
+OUT_TOLERANCE = 0.01     # V, out at valid against vref - GAIN * step
 
 
 def power(table, vdd, vpix):
-    """Active power from pd release to valid, and the idle current at the end of a 10 us sleep,
-    both summed over the core and pixel supplies."""
+    """Active power of the last row, an in-range readout, from its pd release to valid, and the
+    idle current at the end of a 10 us sleep after it, both summed over the core and pixel
+    supplies. The row's column step, V_rst at valid less V_sig at the fall of az_early, must be in
+    the input range and out must follow it, so that the row is not read over range."""
     time = table["time"]
     half = vdd / 2
-    t_release = crossing(time, table["pd"], half, rising=False)
+    releases = crossings(time, table["pd"], half, rising=False)
+    if len(releases) != POWER_ROWS:
+        raise Guard(f"{len(releases)} pd releases, not {POWER_ROWS} rows")
+    t_release = releases[-1]
+    t_sample = crossing(time, table["az_early"], half, rising=False, after=t_release)
     t_valid = crossing(time, table["valid"], half, rising=True, after=t_release)
     t_sleep = crossing(time, table["pd"], half, rising=True, after=t_valid)
-    active = vdd * average(time, table["idd"], t_release, t_valid) + vpix * average(
-        time, table["ipix"], t_release, t_valid)
+    step = value_at(time, table["col"], t_valid) - value_at(time, table["col"], t_sample)
+    if not STEP_RANGE[0] <= step <= STEP_RANGE[1]:
+        raise Guard(f"column step {step * 1e3:.1f} mV, not an in-range readout "
+                    f"({STEP_RANGE[0] * 1e3:.0f} to {STEP_RANGE[1] * 1e3:.0f} mV)")
+    out = value_at(time, table["out"], t_valid)
+    if abs(out - (VREF - GAIN * step)) > OUT_TOLERANCE:
+        raise Guard(f"out {out:.4f} V at valid, not {VREF - GAIN * step:.4f} V for a {step * 1e3:.1f} mV step")
+    active_vdd = vdd * average(time, table["idd"], t_release, t_valid)
+    active_vpix = vpix * average(time, table["ipix"], t_release, t_valid)
     stop = t_sleep + SLEEP_LENGTH
     idle = average(time, table["idd"], stop - IDLE_WINDOW, stop) + average(
         time, table["ipix"], stop - IDLE_WINDOW, stop)
-    if active <= 0:
+    if active_vdd + active_vpix <= 0:
         raise Guard("no active supply current")
-    return {"active_uw": active * 1e6, "pd_ua": idle * 1e6}
+    return {"active_uw": (active_vdd + active_vpix) * 1e6, "active_vdd_uw": active_vdd * 1e6,
+            "active_vpix_uw": active_vpix * 1e6, "step_mv": step * 1e3, "pd_ua": idle * 1e6}
 
 
 

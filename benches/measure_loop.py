@@ -131,6 +131,7 @@ LOOP_CASES = ("amp030", "amp055", "amp080", "az")
 AMPLIFY_CASES = ("amp030", "amp055", "amp080")
 HEAVY_CASE = "az_heavy"   # autozero on the heavy line, kept out of pm_deg
 LOOP_COLUMNS = ["frequency", "a_re", "a_im", "b_re", "b_im", "i_re", "i_im"]
+CLOSED_COLUMNS = ["frequency", "col_re", "col_im", "out_re", "out_im"]   # one file for each amplify case
 BANDWIDTH_REFERENCE = 100e3  # Hz, where the closed-loop gain is taken as its flat value
 
 
@@ -179,8 +180,9 @@ LOOP_TARGETS = {"amp030": 0.30, "amp055": 0.55, "amp080": 0.80, "az": VCM, HEAVY
 
 
 def loop(folder, vdd, devices=False):
-    """Phase margin of every case and the closed-loop bandwidth, each case's operating point
-    guarded from its labelled nets, and from its devices too where the deck printed them. The
+    """Phase margin of every case and the closed-loop bandwidth of each amplify case, each case's
+    operating point guarded from its labelled nets, and from its devices too where the deck printed
+    them. bw_mhz is the lowest bandwidth over the amplify cases, out at 0.30, 0.55 and 0.80 V. The
     saturation margins over the amplify cases come from the device files where the deck printed
     them, and from the labelled nets against SATURATION where it did not."""
     folder = Path(folder)
@@ -195,10 +197,12 @@ def loop(folder, vdd, devices=False):
         margin, unity = phase_margin(table["frequency"], tian_loop_gain(table))
         figures[f"pm_{case}_deg"] = margin
         figures[f"ugf_{case}_mhz"] = unity / 1e6
-    closed = read_table(folder / "closed_loop.dat", ["frequency", "col_re", "col_im", "out_re", "out_im"])
-    response = (closed["out_re"] + 1j * closed["out_im"]) / (closed["col_re"] + 1j * closed["col_im"])
     figures["pm_deg"] = min(figures[f"pm_{case}_deg"] for case in LOOP_CASES)
-    figures["bw_mhz"] = bandwidth(closed["frequency"], response) / 1e6
+    for case in AMPLIFY_CASES:
+        closed = read_table(folder / f"closed_loop_{case}.dat", CLOSED_COLUMNS)
+        response = (closed["out_re"] + 1j * closed["out_im"]) / (closed["col_re"] + 1j * closed["col_im"])
+        figures[f"bw_{case}_mhz"] = bandwidth(closed["frequency"], response) / 1e6
+    figures["bw_mhz"] = min(figures[f"bw_{case}_mhz"] for case in AMPLIFY_CASES)
 
     if devices:
         saturation = device_margins(folder / f"devices_{case}.txt" for case in AMPLIFY_CASES)

@@ -26,6 +26,12 @@ SOURCES = {
 # Benches that run once: the flow times its own two corners, and the testbenches have none.
 WHERE = {"flow": "worse of slow and fast", "logic": "no corner"}
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+# The conditions under which a row's bench measures it, where the locked row's text does not say.
+CONDITIONS = {
+    "closed_loop_bandwidth": "worst over out 0.30, 0.55 and 0.80 V",
+    "active_power": "an in-range readout: the pixel reset in the row before, a column step within 0 to 250 mV, "
+                    "pd release to valid",
+}
 
 
 class TableError(Exception):
@@ -84,8 +90,9 @@ def results(configs=CONFIGS, runs=ROOT / "build/signoff"):
             if found is None:
                 raise TableError(f"{config}: row {row['name']} is missing from signoff's table")
             unit = f" {found['Unit']}" if found["Unit"] and found["Worst"] else ""
+            condition = CONDITIONS.get(row["name"])
             entries.append({
-                "row": row["about"], "limit": found["Limit"] + (f" {found['Unit']}" if found["Unit"] else ""),
+                "row": row["about"] + (f" ({condition})" if condition else ""), "limit": found["Limit"] + (f" {found['Unit']}" if found["Unit"] else ""),
                 "worst": found["Worst"] + unit if found["Worst"] else "",
                 "where": WHERE.get(row["bench"], found["Where"]),
                 "source": SOURCES.get(row["bench"], row["bench"]), "status": status_of(found["Status"]),
@@ -151,11 +158,16 @@ GRIDS = (
      "The largest change of out at valid for 10 mV of 1 MHz ripple on each supply, over four phases and at "
      "the worst phase of a sine fitted to them, and the vpix ripple that keeps out within 0.5 mV, scaled "
      "from the worst of the four phases (``supply`` bench, from ``make supply``, a ``signoff sim`` of that "
-     "bench at every corner, because no row uses it)."),
-    ("loop", "post.log", ("pm_deg", "pm_az_heavy_deg", "bw_mhz", "margin_min_mv"),
+     "bench at every corner, because no row uses it). Every figure holds for the bench's timing alone, with "
+     "the pixel's previous reset ending 3.05 us before the row's, nearly in phase with it at 1 MHz. At "
+     "unrelated phases, as in a sensor, out moves by more (Supply rejection)."),
+    ("loop", "post.log",
+     ("pm_deg", "pm_az_heavy_deg", "bw_amp030_mhz", "bw_amp055_mhz", "bw_amp080_mhz", "bw_mhz", "margin_min_mv"),
      "lemcds", "Loop bench",
-     "The phase margin on the benches' line and in autozero on a 2 pF, 479-pixel line, and the least "
-     "saturation margin against the fixed bounds of the extracted core's guard (``loop`` bench)."),
+     "The phase margin on the benches' line and in autozero on a 2 pF, 479-pixel line, the closed-loop "
+     "bandwidth in amplify with out at 0.30, 0.55 and 0.80 V and the lowest of the three, which the row "
+     "judges, and the least saturation margin against the fixed bounds of the extracted core's guard "
+     "(``loop`` bench)."),
     ("ota", "post.log", ("gain_low_db", "gain_high_db", "margin_min_mv"),
      "lemcds", "OTA bench",
      "The OTA's open-loop gain with out at 0.30 and 0.80 V and the least V_DS - V_DSsat of its signal path "

@@ -92,7 +92,12 @@ Ports
    * - vref
      - input
      - 0.80 V, dark output level
-   * - pd, park, rst, sel, az_early, az, amp
+   * - pd
+     - input
+     - power-down, high between rows; a sequencer output, 1.2 V logic through an sg13g2 buffer.
+       Must be high at least once after the supplies are up, before the first row, because the
+       bias starts on its fall (see Operation). The sequencer drives it high in reset.
+   * - park, rst, sel, az_early, az, amp
      - input
      - sequencer outputs, 1.2 V logic through sg13g2 buffers
    * - out
@@ -188,6 +193,13 @@ three sg13_lv start-up devices of the bias for under 1 ns at the rise of pd, whi
 
 Operation
 ---------
+
+After power-up, pd must be high at least once, with vdd and vpix up, before the first row. The
+bias starts on the fall of pd: its start-up node is precharged only while pd is high, and it
+pulls the beta multiplier out of its zero-current state when pd falls. With pd held low while the
+supplies ramp up, that kick never comes, the bias may stay off, and the OTA and the column sink
+then have no bias for the row. The sequencer drives pd high in reset, so a column under the
+sequencer meets this. A column whose pd is driven directly must be given it.
 
 Between rows pd is high, every analog block is off, the column is parked low, and S_az, S_ref and
 S_park hold x and out at vcm. A rising edge of start begins a row. The times below count from the
@@ -303,17 +315,26 @@ Supply rejection
 
 The ``supply`` bench adds 10 mV of 1 MHz ripple to vdd, then to vpix, at four phases against pd
 release, with the logic buffers on a clean supply, and compares out at valid with a clean
-readout. The figures per corner are in the supply bench table under Characteristics.
+readout. The figures per corner are in the supply bench table under Characteristics. They hold
+for the bench's timing alone: the pixel reset before the row, a pulse while the column sleeps,
+ends 3.05 us before the row's own reset pulse ends, three periods and 18 deg at 1 MHz, so the
+ripple at the two resets is nearly in phase and much of it cancels in the CDS difference.
 
 - Ripple on vdd moves out by up to 0.13 mV over the four phases and 0.15 mV at the worst phase
   of a sine fitted to them (tt). The rst driver holds the reset gate at vdd between reset pulses,
-  so vdd reaches the photodiode through the reset device's gate overlap.
+  so vdd reaches the photodiode through the reset device's gate overlap, against its level when
+  the gate fell back to vdd at the end of each reset. This figure rests on the same timing.
 - Ripple on vpix moves out by up to 10.3 mV over the four phases and 11.3 mV at the worst phase
-  (ff_hot). The 3T pixel's soft reset follows vpix during the reset pulse and the follower carries
-  it onto the column, which the CDS stage amplifies by 2.
-- out stays within 0.5 mV at valid for a vpix ripple under about 0.49 mV at 1 MHz, scaled
-  linearly from the worst of the four phases (0.44 mV from the worst phase). The pixel supply
-  must be filtered to that.
+  (ff_hot). The 3T pixel's soft reset follows vpix at both of its resets: V_sig carries the
+  ripple at the previous reset and V_rst that at this row's reset, so out follows the difference
+  of the two, which the CDS stage amplifies by 2.
+- In a sensor the previous reset lies a frame earlier, at a phase unrelated to this row's. At
+  opposite phase the changes at the two resets add instead of cancelling, so out moves by more
+  than the figures above. The bench does not run that case, and no ripple limit for either
+  supply is stated for it.
+- For the bench's nearly in-phase timing alone, out stays within 0.5 mV at valid for a vpix
+  ripple under about 0.49 mV at 1 MHz, scaled linearly from the worst of the four phases
+  (0.44 mV from the worst phase). With unrelated phases that ripple moves out by more.
 
 The gain bench also prints the dark level, out at zero column step less vref, from the line
 through its two readouts: 0.9 to 2.2 mV over the corners. The extracted coupling from x to out

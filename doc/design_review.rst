@@ -434,3 +434,9 @@ estimate are not built yet.
        taken over the whole 10 us row, sleep included.
      - ``stress`` bench (``stress_devices.txt`` in each corner's run folder);
        ``tests/test_measure_stress.py``
+   * - S1
+     - Datasheet figures held under narrower conditions than stated: vpix ripple (in-phase resets),
+       bandwidth (one output level), power (over-range row); pd's first high was unstated.
+     - minor
+     - Conditions stated; bandwidth over three levels; in-range power row.
+     - ``loop`` and ``power`` benches

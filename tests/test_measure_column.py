@@ -186,32 +186,82 @@ def test_column_without_reset_prints_nothing():
 
 # POWER
 
-def power_table(active_dd=40e-6, active_pix=5e-6, idle_dd=0.2e-6, idle_pix=0.05e-6):
-    time = np.linspace(0, 14e-6, 14001)
-    pd = np.where((time >= 0.5e-6) & (time < 2.5e-6), 0.0, VDD)
-    valid = np.where((time >= 2.4e-6) & (time < 2.45e-6), VDD, 0.0)
-    awake = pd < VDD / 2
-    idd = np.where(awake, active_dd, idle_dd)
-    ipix = np.where(awake, active_pix, idle_pix)
-    # a late leak in the idle window must be seen
-    return {"time": time, "pd": pd, "valid": valid, "idd": idd, "ipix": ipix}
+ROW_RELEASES = (0.5e-6, 5.5e-6)   # s, pd release of the reset row and of the measured row
+
+
+def power_table(active_dd=40e-6, active_pix=5e-6, idle_dd=0.2e-6, idle_pix=0.05e-6, step=0.2,
+                first_dd=None):
+    """Two rows of 2 us, each with az_early falling 0.8 us and valid rising 1.9 us after pd release,
+    then sleep to 20 us. The column reads V_sig at the sample and V_sig + step by valid, and out
+    follows it. The first row draws first_dd from vdd (default active_dd)."""
+    time = np.linspace(0, 20e-6, 20001)
+    pd = np.full_like(time, VDD)
+    az_early = np.full_like(time, VDD)
+    valid = np.zeros_like(time)
+    col = np.full_like(time, 1.6)
+    out = np.full_like(time, measure_common.VREF)
+    idd = np.full_like(time, idle_dd)
+    ipix = np.full_like(time, idle_pix)
+    for row, release in enumerate(ROW_RELEASES):
+        awake = (time >= release) & (time < release + 2e-6)
+        pd[awake] = 0.0
+        az_early[(time >= release + 0.8e-6) & (time < release + 2e-6)] = 0.0
+        valid[(time >= release + 1.9e-6) & (time < release + 1.95e-6)] = VDD
+        rising = (time >= release + 1.0e-6) & (time < release + 2e-6)
+        col[rising] = 1.6 + step
+        out[rising] = measure_common.VREF - 2.0 * step
+        idd[awake] = active_dd if row or first_dd is None else first_dd
+        ipix[awake] = active_pix
+    return {"time": time, "pd": pd, "valid": valid, "az_early": az_early, "col": col, "out": out,
+            "idd": idd, "ipix": ipix}
 
 
 def test_power_known_values():
     figures = measure_column.power(power_table(), 1.2, 3.3)
     assert figures["active_uw"] == pytest.approx(40 * 1.2 + 5 * 3.3, rel=1e-3)
+    assert figures["active_vdd_uw"] == pytest.approx(40 * 1.2, rel=1e-3)
+    assert figures["active_vpix_uw"] == pytest.approx(5 * 3.3, rel=1e-3)
+    assert figures["step_mv"] == pytest.approx(200.0, abs=0.01)
     assert figures["pd_ua"] == pytest.approx(0.25, rel=1e-3)
 
 
 def test_power_supplies_not_swapped():
     figures = measure_column.power(power_table(active_dd=5e-6, active_pix=40e-6), 1.2, 3.3)
     assert figures["active_uw"] == pytest.approx(5 * 1.2 + 40 * 3.3, rel=1e-3)
+    assert figures["active_vpix_uw"] == pytest.approx(40 * 3.3, rel=1e-3)
+
+
+def test_power_reads_the_second_row():
+    # the reset row draws more, then less, than the measured one: only the measured one counts
+    for first in (80e-6, 10e-6):
+        figures = measure_column.power(power_table(first_dd=first), 1.2, 3.3)
+        assert figures["active_vdd_uw"] == pytest.approx(40 * 1.2, rel=1e-3)
 
 
 def test_power_idle_window_is_the_end_of_sleep():
     table = power_table()
-    table["idd"][table["time"] > 10e-6] = 2e-6
+    table["idd"][table["time"] > 15e-6] = 2e-6
     assert measure_column.power(table, 1.2, 3.3)["pd_ua"] == pytest.approx(2.05, rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [0.0, 0.01, 0.26, 1.36, -0.2])
+def test_power_over_range_or_dark_row_prints_nothing(step):
+    with pytest.raises(measure_common.Guard):
+        measure_column.power(power_table(step=step), 1.2, 3.3)
+
+
+def test_power_clipped_out_prints_nothing():
+    table = power_table(step=0.25)
+    table["out"][table["out"] < 0.31] = 0.32
+    with pytest.raises(measure_common.Guard):
+        measure_column.power(table, 1.2, 3.3)
+
+
+def test_power_needs_the_reset_row():
+    table = power_table()
+    table["pd"][table["time"] < 3e-6] = VDD
+    with pytest.raises(measure_common.Guard):
+        measure_column.power(table, 1.2, 3.3)
 
 
 def test_power_no_row_fails():

@@ -152,11 +152,14 @@ def write_loop_case(folder, case, out_level, frequency, dc_gain=1000.0, second=2
     write_levels(folder / f"op_{case}.txt", dict(GOOD_LEVELS, out=out_level))
 
 
-def write_closed_loop(folder, frequency, corner=5e6):
+def write_closed_loop(folder, frequency, corner=5e6, case=None):
+    """A one-pole closed-loop response of gain 2 with its -3 dB point at `corner`, in one amplify
+    case's file, or in every amplify case's where no case is named."""
     response = 2.0 / (1 + 1j * frequency / corner)
     lines = ["frequency col_re col_im out_re out_im"] + [
         f"{f:.9e} 1 0 {r.real:.9e} {r.imag:.9e}" for f, r in zip(frequency, response)]
-    (folder / "closed_loop.dat").write_text("\n".join(lines) + "\n")
+    for name in measure_loop.AMPLIFY_CASES if case is None else (case,):
+        (folder / f"closed_loop_{name}.dat").write_text("\n".join(lines) + "\n")
 
 
 CASE_LEVELS = (("amp030", 0.30), ("amp055", 0.55), ("amp080", 0.80), ("az", 0.30), ("az_heavy", 0.30))
@@ -172,6 +175,48 @@ def test_loop_guards_each_case(tmp_path):
     assert figures["pm_deg"] == min(figures[f"pm_{case}_deg"] for case in measure_loop.LOOP_CASES)
     # the 0.55 V case sitting at 0.30 V means a collapsed loop
     write_levels(tmp_path / "op_amp055.txt", GOOD_LEVELS)
+    with pytest.raises(measure_common.Guard):
+        measure_loop.loop(tmp_path, 1.2)
+
+
+def test_bandwidth_is_the_lowest_amplify_case_both_orders(tmp_path):
+    frequency = np.logspace(3, 9, 601)
+    for case, level in CASE_LEVELS:
+        write_loop_case(tmp_path, case, level, frequency)
+    # the lowest at out 0.30 V, then at 0.80 V, with 0.55 V highest in both
+    for low, high in (("amp030", "amp080"), ("amp080", "amp030")):
+        write_closed_loop(tmp_path, frequency, corner=3.5e6, case=low)
+        write_closed_loop(tmp_path, frequency, corner=5e6, case="amp055")
+        write_closed_loop(tmp_path, frequency, corner=4.2e6, case=high)
+        figures = measure_loop.loop(tmp_path, 1.2)
+        assert figures["bw_mhz"] == pytest.approx(3.5, rel=0.01)
+        assert figures[f"bw_{low}_mhz"] == pytest.approx(3.5, rel=0.01)
+        assert figures[f"bw_{high}_mhz"] == pytest.approx(4.2, rel=0.01)
+        assert figures["bw_amp055_mhz"] == pytest.approx(5.0, rel=0.01)
+    # the middle level counts where it is the lowest
+    write_closed_loop(tmp_path, frequency, corner=6e6)
+    write_closed_loop(tmp_path, frequency, corner=3.2e6, case="amp055")
+    assert measure_loop.loop(tmp_path, 1.2)["bw_mhz"] == pytest.approx(3.2, rel=0.01)
+
+
+def test_bandwidth_missing_or_garbled_case_fails(tmp_path):
+    frequency = np.logspace(3, 9, 241)
+    for case, level in CASE_LEVELS:
+        write_loop_case(tmp_path, case, level, frequency)
+    write_closed_loop(tmp_path, frequency)
+    (tmp_path / "closed_loop_amp080.dat").unlink()
+    with pytest.raises(FileNotFoundError):
+        measure_loop.loop(tmp_path, 1.2)
+    write_closed_loop(tmp_path, frequency, case="amp080")
+    path = tmp_path / "closed_loop_amp030.dat"
+    lines = path.read_text().splitlines()
+    lines[10] = lines[10].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        measure_loop.loop(tmp_path, 1.2)
+    # a response that never falls 3 dB gives no bandwidth
+    flat = ["frequency col_re col_im out_re out_im"] + [f"{f:.9e} 1 0 2 0" for f in frequency]
+    path.write_text("\n".join(flat) + "\n")
     with pytest.raises(measure_common.Guard):
         measure_loop.loop(tmp_path, 1.2)
 
@@ -317,6 +362,16 @@ def test_heavy_case_uses_the_heavy_line_values():
     altered = dict(re.findall(r"^\s*alterparam column_line (\w+) = (\S+)$", deck, re.M))
     assert heavy == altered == {"c_wire": "2p", "idle": "479"}
     assert "foreach case amp030 amp055 amp080 az az_heavy" in deck
+
+
+def test_deck_writes_a_closed_loop_for_each_amplify_case():
+    """The closed-loop run sits under the amplify branch of the phase levels, one file a case."""
+    deck = (ROOT / "benches/loop.sp").read_text().lower()
+    assert "strcmp autozero $case az" in deck
+    block = deck[deck.index("* closed loop from the column"):]
+    assert block.splitlines()[2].strip() == "if $autozero <> 0"
+    assert "wrdata closed_loop_{$case}.dat col_re col_im out_re out_im" in block
+    assert "closed_loop.dat" not in deck
 
 
 # OTA GAIN

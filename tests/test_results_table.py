@@ -75,3 +75,9 @@ def test_corner_figures_of_another_run(tmp_path):
     assert [row[1] for row in rows] == ["1.995"] * 4
     with pytest.raises(results_table.TableError):
         results_table.corner_figures(tmp_path, "supply", "post.log", ["gain"])
+
+
+def test_every_condition_names_a_row():
+    names = {row["name"] for config in results_table.CONFIGS for row in results_table.read_config(ROOT / config)}
+    assert set(results_table.CONDITIONS) <= names
+    assert {"closed_loop_bandwidth", "active_power"} <= set(results_table.CONDITIONS)

@@ -57,12 +57,20 @@ ss_cold). The next stage should sample at valid. rst_n takes rst and valid low a
 the next clock edge, and the other outputs reach sleep on the third edge through a synchroniser,
 so the pixel reset is off before sel falls and pd parks the column.
 
+After power-up, pd must be high at least once, with vdd and vpix up, before the first row,
+because the bias starts on the fall of pd: its start-up node is precharged only while pd is high,
+and it pulls the beta multiplier out of its zero-current state when pd falls. With pd held low
+while the supplies ramp up, that kick never comes, the bias may stay off, and the OTA and the
+column sink then have no bias for the row. The sequencer drives pd high in reset, so a column
+under the sequencer meets this. A column whose pd is driven directly must be given it.
+
 | Port of `lemcds_column` | Direction | Meaning |
 |---|---|---|
 | vdd, vss | supply | core supply, 1.08 to 1.32 V |
 | vpix | supply | pixel supply, 3.0 to 3.6 V |
 | vcm, vref | input | 0.30 V (OTA input level) and 0.80 V (dark output level), from a source through 1 kOhm and 10 pF in the benches |
-| pd, park, rst, sel, az_early, az, amp | input | sequencer outputs, 1.2 V logic through sg13g2 buffers |
+| pd | input | power-down, high between rows; a sequencer output, 1.2 V logic through an sg13g2 buffer. Must be high at least once after the supplies are up, before the first row, because the bias starts on its fall; the sequencer drives it high in reset |
+| park, rst, sel, az_early, az, amp | input | sequencer outputs, 1.2 V logic through sg13g2 buffers |
 | out | output | CDS output, 0.30 to 0.80 V, drives 0.5 pF |
 | col | inout | column line (1 pF of wire and 239 idle pixels in the benches) |
 | diode | inout | the selected pixel's photodiode node, where the benches attach their photodiode model |
@@ -158,8 +166,15 @@ figures come from `make supply`:
 - The dark level, out at zero column step less vref, is 0.9 to 2.2 mV (`gain` bench).
 - 10 mV of 1 MHz ripple on vdd moves out at valid by up to 0.15 mV, through the reset gate that
   the rst driver holds at vdd, and on vpix by up to 11.3 mV, because the 3T pixel's soft reset
-  follows vpix and the follower carries it onto the column (`supply` bench). out stays within
-  0.5 mV for a vpix ripple under about 0.49 mV at 1 MHz, so the pixel supply must be filtered.
+  follows vpix and the follower carries it onto the column (`supply` bench). Both figures hold
+  for the bench's timing alone. The photodiode takes the supply's ripple at each of its resets,
+  vpix through the soft reset and vdd through the reset gate's overlap as the gate falls back to
+  vdd, so V_sig carries the ripple at the previous reset and V_rst that at this row's, and out
+  follows the difference. The bench's previous reset ends 3.05 us before the row's own reset
+  ends, nearly in phase at 1 MHz, so much of the ripple cancels. In a sensor the previous reset
+  lies a frame earlier, at a phase unrelated to this row's, and at opposite phase the changes at
+  the two resets add, so out moves by more than these figures. The bench does not run that case,
+  and no ripple limit for either supply is stated here.
 - With the leakage droop fitted out, the settling error 1 us after amp is at most 0.005 mV
   (`error_droop_free_mv`). The 0.22 mV of the settle row at ff_hot is droop.
 - Autozero on a 2 pF, 479-pixel line keeps 57.8 deg of phase margin at ff_hot (`pm_az_heavy_deg`).
