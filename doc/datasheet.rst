@@ -323,7 +323,7 @@ ripple at the two resets is nearly in phase and much of it cancels in the CDS di
 - Ripple on vdd moves out by up to 0.13 mV over the four phases and 0.15 mV at the worst phase
   of a sine fitted to them (tt). The rst driver holds the reset gate at vdd between reset pulses,
   so vdd reaches the photodiode through the reset device's gate overlap, against its level when
-  the gate fell back to vdd at the end of each reset. This figure rests on the same timing.
+  the gate fell back to vdd at the end of each reset, so this figure too depends on that timing.
 - Ripple on vpix moves out by up to 10.3 mV over the four phases and 11.3 mV at the worst phase
   (ff_hot). The 3T pixel's soft reset follows vpix at both of its resets: V_sig carries the
   ripple at the previous reset and V_rst that at this row's reset, so out follows the difference

@@ -95,15 +95,15 @@ those runs' tables by `benches/results_table.py` (`make datasheet`), which also 
 | Settling error over mismatch, every sample | at most 0.5 mV | 0.036647 mV | tt sample 7 | extracted core | met |
 | Phase margin of the CDS feedback loop, autozero and amplify phases | at least 55 deg | 61.271 deg | ff_hot | extracted core | met |
 | Phase margin of the CDS feedback loop, autozero and amplify phases, on the schematic netlists with estimated wire loads | at least 55 deg | 63.648 deg | ff_hot | schematic | met |
-| Closed-loop bandwidth of the CDS stage in the amplify phase | at least 3 MHz | 4.3448 MHz | ss_hot | extracted core | met |
+| Closed-loop bandwidth of the CDS stage in the amplify phase (worst over out 0.30, 0.55 and 0.80 V) | at least 3 MHz | 3.737 MHz | ss_cold | extracted core | met |
 | OTA open-loop DC gain over the output range | at least 70 dB | 75.137 dB | ff_hot | schematic | met |
 | Power-down release to an output settled within 0.5 mV | at most 2 us | 1.4339 us | tt | extracted core | met |
 | Power-down release to a bias current within 1% of its final value | at most 2 us | 0.4437 us | ss_hot | extracted core | met |
 | Input-referred column noise, rms, without photodiode reset noise (estimate from .noise) | at most 250 uV | 239.07 uV | ff_hot | extracted core (.noise estimate) | met |
 | CDS gain | at least 1.96, at most 2.04 | 1.9951 | ff_hot | extracted core | met |
 | CDS gain over mismatch, every sample | at least 1.96, at most 2.04 | 1.9956 | tt sample 10 | extracted core | met |
-| Active power, both supplies | at most 160 uW | 66.318 uW | tt | extracted core | met |
-| Power-down current, both supplies | at most 1 uA | 0.049134 uA | ff_hot | extracted core | met |
+| Active power, both supplies (an in-range readout: the pixel reset in the row before, a column step within 0 to 250 mV, pd release to valid) | at most 160 uW | 74.581 uW | tt | extracted core | met |
+| Power-down current, both supplies | at most 1 uA | 0.049126 uA | ff_hot | extracted core | met |
 | Whole column through pixel reset, exposure and readout: CDS output over column swing | at least 1.96, at most 2.04 | 1.9899 | tt | extracted core | met |
 | Whole column through pixel reset, exposure and readout, every corner | at least 1.96, at most 2.04 | 1.9862 | ff_hot | extracted core | met |
 | Real-number model against the transistors on the settled output | at most 1 mV | 0.017234 mV | ff_hot | model against the extracted core | met |
@@ -252,7 +252,7 @@ the sequencer's testbench, and `make compensation` compares the nulling resistor
 alternatives on the schematic loop bench (`doc/compensation.rst`). Every file that these targets
 write into the repository is generated and says so.
 `bash .ci/run` installs what the project uses and runs `make check`. On a clean clone with an
-empty HOME it took 1155 s of wall time on an 8-core machine.
+empty HOME it took 1421 s of wall time on an 8-core machine.
 
 ## Repository
 
