@@ -92,7 +92,8 @@ def results(configs=CONFIGS, runs=ROOT / "build/signoff"):
             unit = f" {found['Unit']}" if found["Unit"] and found["Worst"] else ""
             condition = CONDITIONS.get(row["name"])
             entries.append({
-                "row": row["about"] + (f" ({condition})" if condition else ""), "limit": found["Limit"] + (f" {found['Unit']}" if found["Unit"] else ""),
+                "row": row["about"] + (f" ({condition})" if condition else ""),
+                "limit": found["Limit"] + (f" {found['Unit']}" if found["Unit"] else ""),
                 "worst": found["Worst"] + unit if found["Worst"] else "",
                 "where": WHERE.get(row["bench"], found["Where"]),
                 "source": SOURCES.get(row["bench"], row["bench"]), "status": status_of(found["Status"]),
